@@ -1,0 +1,54 @@
+# floe-bridge
+
+CORNER ?= tt
+VDD ?=
+CONFIG = signoff/floe_bridge.toml
+PYTHON ?= python3
+AT = $(if $(VDD),--at vdd=$(VDD),)
+
+.PHONY: all check test signoff tables sizes rectify startup trip trip-corners crossings plots clean
+
+all: check
+
+# Build from source, then the unit tests and the whole sign-off
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# Sizing tables (ngspice sweeps, a few minutes) and the derivation alone
+tables:
+	$(PYTHON) design/size.py
+
+sizes:
+	$(PYTHON) design/size.py --derive-only
+
+# One bench at one corner, schematic, no mismatch samples
+rectify:
+	signoff sim $(CONFIG) rectify --corner $(CORNER) --samples 0 $(AT)
+
+startup:
+	signoff sim $(CONFIG) startup --corner $(CORNER) $(AT)
+
+trip:
+	$(PYTHON) benches/run_corner.py benches/trip.sp $(CORNER)
+
+# Trip point at every corner, skewed processes included
+trip-corners:
+	for corner in tt ss_cold ss_hot ff_hot sf fs; do $(PYTHON) benches/run_corner.py benches/trip.sp $$corner || exit 1; done
+
+# Crossings outside the corners: slow and cold, fast and hot at low amplitude, passives against transistors
+crossings:
+	$(PYTHON) benches/run_corner.py benches/rectify.sp ss_cold --vdd 1.6
+	$(PYTHON) benches/run_corner.py benches/rectify.sp ff_hot --vdd 1.6
+	$(PYTHON) benches/run_corner.py benches/rectify.sp ss_cold_bcs --vdd 2.0
+	$(PYTHON) benches/run_corner.py benches/rectify.sp ff_hot_wcs --vdd 2.0
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

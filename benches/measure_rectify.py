@@ -1,0 +1,325 @@
+#!/usr/bin/env python3
+"""Rectify bench measurement."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+COLUMNS = ("time", "vin_p", "vin_n", "vout", "icoil", "gate_p", "gate_n", "issa")
+PERIODS = 5
+MASK_FRACTION = 0.9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def note(message):
+    print(f"measure_rectify: {message}", file=sys.stderr)
+
+
+def read_waveform(path):
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    # Split header and body
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    names = [name.lower() for name in rows[0][1]]
+    body = rows[1:]
+
+    # Check the header
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: column(s) {', '.join(repeated)} appear more than once")
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing column(s) {', '.join(missing)}")
+    if len(body) < 2:
+        raise MeasureError(f"{path} holds no waveform data")
+
+    # Convert the body
+    for number, fields in body:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
+    try:
+        data = np.array([fields for _, fields in body], dtype=float)
+    except ValueError:
+        for number, fields in body:
+            for field in fields:
+                try:
+                    float(field)
+                except ValueError:
+                    raise MeasureError(f"{path}:{number}: '{field}' is not a number") from None
+        raise MeasureError(f"{path}: numbers cannot be parsed") from None
+    bad = np.argwhere(~np.isfinite(data))
+    if bad.size:
+        row, column = bad[0]
+        raise MeasureError(f"{path}:{body[row][0]}: {names[column]} is {body[row][1][column]}")
+
+    # Check the time axis
+    time = data[:, names.index("time")]
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        row = int(np.argmax(steps < 0)) + 1
+        raise MeasureError(f"{path}:{body[row][0]}: time goes backwards")
+    if np.any(steps == 0):
+        # Keep the last of repeated time points, because np.interp needs a strictly rising axis.
+        keep = np.append(steps > 0, True)
+        note(f"dropped {int(np.count_nonzero(~keep))} repeated time point(s)")
+        data = data[keep]
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path} holds no waveform data")
+
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def crossings(t, x, direction=0):
+    """Interpolated times where x changes sign; direction +1 rising, -1 falling, 0 both."""
+    nonzero = np.flatnonzero(x != 0)
+    if nonzero.size < 2:
+        return np.empty(0)
+    before, after = nonzero[:-1], nonzero[1:]
+    change = np.sign(x[before]) != np.sign(x[after])
+    before, after = before[change], after[change]
+
+    # Interpolate adjacent samples, take the middle of a run of exact zeros
+    span = t[after] - t[before]
+    interpolated = t[before] + span * x[before] / (x[before] - x[after])
+    zero_run = 0.5 * (t[before + 1] + t[after - 1])
+    times = np.where(after == before + 1, interpolated, zero_run)
+
+    if direction > 0:
+        return times[x[after] > 0]
+    if direction < 0:
+        return times[x[after] < 0]
+    return times
+
+
+def clip_window(t, start, end, *signals):
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    clipped = [
+        np.concatenate(([np.interp(start, t, signal)], signal[inside], [np.interp(end, t, signal)]))
+        for signal in signals
+    ]
+    return times, clipped
+
+
+def integrate(t, y):
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
+
+
+def window_mean(t, y, start, end):
+    times, (values,) = clip_window(t, start, end, y)
+    return integrate(times, values) / (end - start)
+
+
+def insert_zeros(t, columns, key):
+    x = columns[key]
+    index = np.flatnonzero(np.sign(x[:-1]) * np.sign(x[1:]) < 0)
+    if not index.size:
+        return t, columns
+    fraction = x[index] / (x[index] - x[index + 1])
+    added = t[index] + fraction * (t[index + 1] - t[index])
+    order = np.argsort(np.concatenate((t, added)), kind="stable")
+    merged = {}
+    for name, column in columns.items():
+        values = np.zeros(index.size) if name == key else column[index] + fraction * (column[index + 1] - column[index])
+        merged[name] = np.concatenate((column, values))[order]
+    return np.concatenate((t, added))[order], merged
+
+
+def coil_charges(t, vd, vout, icoil, start, end):
+    """Forward and reverse coil charge in coulombs where |Vd| >= 0.9 vout."""
+    times, (vd, vout, icoil) = clip_window(t, start, end, vd, vout, icoil)
+    columns = {"vd": vd, "vout": vout, "icoil": icoil}
+
+    # Split segments where Vd, the mask margin and the current change sign
+    times, columns = insert_zeros(times, columns, "vd")
+    columns["margin"] = np.abs(columns["vd"]) - MASK_FRACTION * columns["vout"]
+    times, columns = insert_zeros(times, columns, "margin")
+    times, columns = insert_zeros(times, columns, "icoil")
+
+    # Classify each segment at its midpoint
+    middle = {name: 0.5 * (column[1:] + column[:-1]) for name, column in columns.items()}
+    charge = middle["icoil"] * np.diff(times)
+    aligned = np.where(middle["margin"] >= 0, charge * np.sign(middle["vd"]), 0.0)
+    forward = float(np.sum(aligned[aligned > 0]))
+    reverse = -float(np.sum(aligned[aligned < 0]))
+    return forward, reverse
+
+
+def release_delays(t, gate, vout, current, start, end, period, switch):
+    """Signed delays in seconds from each switch-current zero to the release of that switch."""
+    half = 0.5 * period
+    releases = crossings(t, gate - 0.5 * vout, +1)
+    zeros = crossings(t, current, -1)
+
+    # Releases less than half a period apart, or matched to the same current zero, are a double release.
+    nearby = releases[(releases >= start - half) & (releases < end)]
+    close = np.flatnonzero(np.diff(nearby) < half)
+    if close.size:
+        first = nearby[close[0]]
+        raise MeasureError(
+            f"double release of the {switch} switch at {first * 1e9:.3f} ns and {nearby[close[0] + 1] * 1e9:.3f} ns"
+        )
+
+    in_window = releases[(releases >= start) & (releases < end)]
+    if not in_window.size:
+        raise MeasureError(f"no release of the {switch} switch in the window")
+
+    # Match each release to the last falling zero of its current before it; only a release with none
+    # in the half period before it is early, and is matched to the next zero, so it reads negative.
+    matched = []
+    for release in in_window:
+        distance = zeros - release
+        before = np.flatnonzero((distance <= 0) & (distance >= -half))
+        after = np.flatnonzero((distance > 0) & (distance <= half))
+        if before.size:
+            matched.append(before[-1])
+        elif after.size:
+            matched.append(after[0])
+        else:
+            raise MeasureError(
+                f"no falling zero of the {switch} switch current within half a period of the release at {release * 1e9:.3f} ns"
+            )
+    matched = np.array(matched)
+    shared = np.flatnonzero(np.diff(matched) == 0)
+    if shared.size:
+        raise MeasureError(
+            f"double release of the {switch} switch around the current zero at {zeros[matched[shared[0]]] * 1e9:.3f} ns"
+        )
+    return in_window - zeros[matched]
+
+
+def measure(wave, load_ohm=1000.0):
+    if not load_ohm > 0:
+        raise MeasureError(f"load resistance must be positive, got {load_ohm}")
+    t = wave["time"]
+    vd = wave["vin_p"] - wave["vin_n"]
+    vout = wave["vout"]
+    icoil = wave["icoil"]
+
+    # Place the window on the last whole periods
+    rising = crossings(t, vd, +1)
+    if rising.size < PERIODS + 1:
+        raise MeasureError(f"found {rising.size} rising zero crossings of Vd, at least {PERIODS + 1} are needed")
+    bounds = rising[-PERIODS - 1:]
+    start, end = bounds[0], bounds[-1]
+    period = (end - start) / PERIODS
+    note(f"window {start * 1e9:.3f} ns to {end * 1e9:.3f} ns, period {period * 1e9:.4f} ns")
+
+    # Take the positive and negative peak of every period
+    peaks = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        inside = (t >= first) & (t <= last)
+        if not inside.any():
+            raise MeasureError(f"no samples between {first * 1e9:.3f} ns and {last * 1e9:.3f} ns")
+        peaks += [np.max(vd[inside]), np.max(-vd[inside])]
+    vpeak = float(np.mean(peaks))
+
+    # Compute power and efficiency
+    input_power = window_mean(t, vd * icoil, start, end)
+    output_power = window_mean(t, vout**2, start, end) / load_ohm
+    if not input_power > 0:
+        raise MeasureError(f"input power is {input_power:.6g} W, not positive")
+
+    # Integrate forward and reverse charge
+    forward, reverse = coil_charges(t, vd, vout, icoil, start, end)
+    if not forward > 0:
+        raise MeasureError(f"forward charge is {forward:.6g} C, not positive")
+
+    # Count gate edges and time the releases
+    # The window is taken half-open, so an edge that repeats on its boundary is counted once.
+    edges = 0
+    delays = {}
+    for switch, gate, current in (("p", wave["gate_p"], icoil), ("n", wave["gate_n"], -icoil)):
+        found = crossings(t, gate - 0.5 * vout, 0)
+        edges += int(np.count_nonzero((found >= start) & (found < end)))
+        delays[switch] = release_delays(t, gate, vout, current, start, end, period, switch) * 1e9
+    every_delay = np.concatenate((delays["p"], delays["n"]))
+
+    return {
+        "vpeak_v": vpeak,
+        "vout_ratio": float(window_mean(t, vout, start, end) / vpeak),
+        "pce_pct": float(100.0 * output_power / input_power),
+        "reverse_charge_pct": 100.0 * reverse / forward,
+        "forward_charge_pc": forward / PERIODS * 1e12,
+        "bias_ua": float(window_mean(t, wave["issa"], start, end) * 1e6),
+        "gate_edges": edges,
+        "turnoff_delay_ns": float(max(delays["p"].max(), delays["n"].max())),
+        "turnoff_delay_p_ns": float(delays["p"].max()),
+        "turnoff_delay_n_ns": float(delays["n"].max()),
+        "release_min_ns": float(every_delay.min()),
+        "release_max_ns": float(every_delay.max()),
+        "window_start_ns": float(start * 1e9),
+        "window_end_ns": float(end * 1e9),
+    }
+
+
+def check_target(vpeak, target, tolerance_pct):
+    if not target > 0:
+        raise MeasureError(f"target amplitude must be positive, got {target}")
+    error_pct = 100.0 * abs(vpeak - target) / target
+    if error_pct > tolerance_pct:
+        raise MeasureError(
+            f"amplitude {vpeak:.6g} V misses the target {target:.6g} V by {error_pct:.3f} % "
+            f"(tolerance {tolerance_pct:g} %), so the amplitude search did not converge"
+        )
+
+
+def resolve_target(option):
+    if option is not None:
+        return option
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None or not text.strip():
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD holds '{text}', not a number") from None
+
+
+def format_value(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    text = f"{value:.6f}"
+    return text.lstrip("-") if float(text) == 0 else text
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(description="Measure the rectify bench waveform file.")
+    parser.add_argument("file", nargs="?", default="rectify.dat", help="wrdata file (default rectify.dat)")
+    parser.add_argument("--load-ohm", type=float, default=1000.0, help="load resistance RL in ohms")
+    parser.add_argument("--target-vpeak", type=float, help="expected input amplitude in volts (default SIGNOFF_VDD)")
+    parser.add_argument("--tolerance-pct", type=float, default=0.5, help="allowed amplitude error in percent")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse_arguments(argv)
+    try:
+        target = resolve_target(args.target_vpeak)
+        wave = read_waveform(args.file)
+        note(f"read {wave['time'].size} points from {args.file}")
+        figures = measure(wave, args.load_ohm)
+        if target is not None:
+            check_target(figures["vpeak_v"], target, args.tolerance_pct)
+    except MeasureError as error:
+        print(f"measure_rectify: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {format_value(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

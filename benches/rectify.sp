@@ -1,0 +1,62 @@
+floe-bridge rectify testbench
+
+.include ../netlist/floe_bridge.sp
+.include coil_tank.sp
+
+* defaults for a run by hand
+.param vdd=2.0
+.param emf={0.87*vdd}
+.param vout_start={0.9*vdd}
+.csparam target={vdd}
+
+.control
+set num_threads=1
+let period = 1/13.56e6
+let stop = 13*period
+let window = stop - 5*period
+let emf_now = 0.87*target
+let vout_now = 0.9*target
+let pass = 0
+let settled = 0
+
+* search the EMF for the target amplitude
+while pass < 8
+  alterparam emf = $&emf_now
+  alterparam vout_start = $&vout_now
+  reset
+  echo "search pass $&pass: EMF $&emf_now V"
+  tran 20p $&stop 0 50p
+  let vd = v(INP) - v(INN)
+  meas tran vd_high max vd from=$&window to=$&stop
+  meas tran vd_low min vd from=$&window to=$&stop
+  meas tran vout_mean avg v(VOUT) from=$&window to=$&stop
+  let amplitude = (vd_high - vd_low)/2
+  let vout_now = vout_mean
+  echo "search pass $&pass: amplitude $&amplitude V against $&target V"
+  if abs(amplitude/target - 1) < 0.003
+    let settled = 1
+    break
+  end
+  let emf_now = emf_now*sqrt(target/amplitude)
+  let pass = pass + 1
+end
+if settled = 0
+  echo "Error: amplitude search did not settle"
+end
+
+* write the settled run
+let vin_p = v(INP)
+let vin_n = v(INN)
+let vout = v(VOUT)
+let icoil = i(Vcoil)
+let gate_p = v(xdut.xcore.gate_p)
+let gate_n = v(xdut.xcore.gate_n)
+let issa = i(Vsense_vssa)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata rectify.dat vin_p vin_n vout icoil gate_p gate_n issa
+echo "rectify: wrote rectify.dat"
+.endc
+
+.end

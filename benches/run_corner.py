@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Run a plain bench at one corner of the kit."""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+# process, temperature and passive corner of each name
+CORNERS = {
+    "tt": ("tt", 27, "typ"),
+    "ss_cold": ("ss", 0, "wcs"),
+    "ss_hot": ("ss", 70, "wcs"),
+    "ff_hot": ("ff", 70, "bcs"),
+    "ff_cold": ("ff", 0, "bcs"),
+    "sf": ("sf", 27, "typ"),
+    "fs": ("fs", 27, "typ"),
+    "ss_cold_bcs": ("ss", 0, "bcs"),
+    "ff_hot_wcs": ("ff", 70, "wcs"),
+}
+
+
+def deck_text(deck, corner, vdd):
+    process, temp, passive = CORNERS[corner]
+    lines = deck.read_text().splitlines()
+    body = "\n".join(lines[1:]).replace("../netlist/", f"{ROOT}/netlist/").replace(".include coil_tank.sp", f".include {ROOT}/benches/coil_tank.sp")
+    header = [
+        f"{lines[0]} at {corner}",
+        f".lib {MODELS}/models/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/models/cornerRES.lib res_{passive}",
+        f".lib {MODELS}/models/cornerCAP.lib cap_{passive}",
+        f".temp {temp}",
+    ]
+    # the last .param wins, so the amplitude goes after the deck's defaults
+    body = body.replace("\n.end", f"\n.param vdd={vdd}\n.end") if vdd else body
+    return "\n".join(header) + "\n" + body + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("--vdd", type=float, help="target amplitude in volts peak")
+    parser.add_argument("--out", type=Path, default=ROOT / "build/benches")
+    args = parser.parse_args()
+
+    # Prepare the run folder
+    name = f"{args.deck.stem}_{args.corner}" + (f"_{args.vdd:g}" if args.vdd else "")
+    folder = args.out / name
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text(deck_text(args.deck.resolve(), args.corner, args.vdd))
+
+    # Run ngspice, one thread
+    print(f"run_corner: {args.deck} at {args.corner} in {folder}", file=sys.stderr, flush=True)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    failed = done.returncode != 0 or any(word in done.stdout for word in ("Error", "error:", "Timestep too small"))
+    for line in done.stdout.splitlines():
+        if not line.startswith(("Reference value", " Reference value")):
+            print(line)
+    if failed:
+        print(f"run_corner: ngspice failed, see {folder / 'run.log'}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

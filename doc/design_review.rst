@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked
+concrete cases by hand. A second reading of the corrected plan added five more cases (S1 to S5).
+Each finding is listed with its failing case, severity, the fix, and the run or test that covers it.
+Where the cover is still open, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - An inverter sized for a trip point of VDD/2 at one supply lets a tenth of every common
+       threshold shift reach the tap; at ff 70 C the switch opens 34 mV late.
+     - high
+     - Comparator devices at L = 0.5 um, where the sg13_hv thresholds match, with Wp/Wn set for
+       equal current factors; k set from the simulated trip point.
+     - ``make trip-corners`` (results in ``doc/trip_point.rst``); rectify at ff_hot in sign-off;
+       single_pulse.
+   * - R2
+     - A static auxiliary pull-down holds the tap below the trip point through conduction, so the
+       switch chatters.
+     - high
+     - The auxiliary divider is fed from STATE, the driver node that is high while the switch
+       conducts, so it lifts the tap only while the switch is on (hysteresis of about 72 mV at IN).
+     - function_typical, function_corners, function_mismatch.
+   * - R3
+     - An early release leaves coil current that lifts IN by about 70 mV per 0.1 mA and
+       re-triggers the comparator.
+     - high
+     - Release placed after the current zero; the hysteresis and a cap_cmim kick from STATE hold
+       the switch off after release.
+     - release_early, release_early_mismatch, single_pulse.
+   * - R4
+     - VSSA and VSSP both tap the substrate and extract as one net.
+     - high
+     - Every bulk, ptap and rhigh body of the core is on VSSP; VSSA carries only divider bottoms and
+       comparator nMOS sources.
+     - Netlist review of ``netlist/``; LVS of the drawn core is not built yet (pending).
+   * - R5
+     - At start-up and at 1.6 V peak the comparator runs near Vtn + abs(Vtp).
+     - high
+     - Design point moved to ss 0 C at 1.6 V peak.
+     - cold_start at every corner; single_pulse at 1.6 V.
+   * - R6
+     - A release exactly at the zero reads slightly negative and fails a lone maximum.
+     - high
+     - turnoff_delay_ns is listed in as_printed, signed, printed for each switch; a double release
+       fails the measure.
+     - ``tests/test_measure_rectify.py`` (releases of -1 ns and +2 ns in both switch orders, double
+       release, late release with a later recrossing of zero).
+   * - R7
+     - The VOUT pin carries gate feedthrough that reads as 2% reverse charge.
+     - medium
+     - Forward and reverse charge are taken from the coil current while abs(Vd) is at least
+       0.9 VOUT.
+     - ``tests/test_measure_rectify.py`` (1.7 pC spikes read 0%, a 3 ns late release reads
+       0.5 dI/dt td^2 within 10%).
+   * - R8
+     - The bias budget assumed a large overdrive that does not exist.
+     - medium
+     - Trip-point current chosen first (about 50 uA while its switch conducts).
+     - bias_current; mismatch rows.
+   * - R9
+     - The loss lines did not add up and the switch width contradicted its own rule.
+     - medium
+     - Widths from the sizing script; the switch was narrowed to steepen the tap's slope (see
+       ``doc/failures.rst``).
+     - pce, pce_high.
+   * - R10
+     - The CPU budget had no margin.
+     - medium
+     - Each amplitude search starts from an estimated EMF and precharges VOUT to the last
+       measured level.
+     - CI wall time, recorded in the README.
+   * - S1
+     - sf and fs processes move the trip point by about 20 mV at the tap and are never simulated.
+     - high
+     - Not fixed. The trip sweep runs at sf and fs (``make trip-corners``); a replica-biased
+       reference is the candidate fix.
+     - ``doc/trip_point.rst``; open in ``signoff/pending`` (skewed_corners).
+   * - S2
+     - A speed-up capacitor with a 9 ns tap time constant remembers the input edge at the release.
+     - medium
+     - Tap time constant kept near 4 ns (small inverter gate, narrow auxiliary rhigh), so the edge
+       residue after 30 ns is below 0.1 mV.
+     - release_late at ss_cold and ff_hot (the passive corners move the time constant).
+   * - S3
+     - The mismatch run judges only reverse charge, so early or repeated releases pass.
+     - high
+     - Rows release_early_mismatch, release_late_mismatch and function_mismatch judge every seed.
+     - Those rows (20 seeds).
+   * - S4
+     - A cold start at 2.6 V peak may overshoot the 3.3 V rating.
+     - high
+     - Cold start at 2.6 V peak runs at every corner and prints the highest device voltage.
+     - startup_overshoot.
+   * - S5
+     - Gating the auxiliary pull-down from a node that is high while the switch is on gives
+       negative hysteresis.
+     - high
+     - The auxiliary divider is fed from STATE (high while on) into the tap, so it lifts the tap
+       while the switch conducts. The DC sweep shows the turn-on trip above the release trip.
+     - ``make trip`` (hysteresis_mv positive at every supply).

@@ -1,0 +1,9 @@
+* floe-bridge top level
+
+.include floe_core.sp
+.include floe_npair.sp
+
+.subckt floe_bridge INP INN VOUT VDD VSSA VSSP
+Xcore INP INN VOUT VDD VSSA VSSP floe_core
+Xpair INP INN VSSP floe_npair
+.ends floe_bridge
