@@ -6,7 +6,7 @@ CONFIG = signoff/floe_bridge.toml
 PYTHON ?= python3
 AT = $(if $(VDD),--at vdd=$(VDD),)
 
-.PHONY: all check test signoff tables sizes rectify startup trip trip-corners crossings plots clean
+.PHONY: all check test signoff tables sizes rectify startup trip trip-corners release crossings plots clean
 
 all: check
 
@@ -14,6 +14,7 @@ all: check
 check: test signoff
 
 test:
+	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff:
@@ -36,6 +37,9 @@ startup:
 trip:
 	$(PYTHON) benches/run_corner.py benches/trip.sp $(CORNER)
 
+release:
+	$(PYTHON) benches/run_corner.py benches/release.sp $(CORNER)
+
 # Trip point at every corner, skewed processes included
 trip-corners:
 	for corner in tt ss_cold ss_hot ff_hot sf fs; do $(PYTHON) benches/run_corner.py benches/trip.sp $$corner || exit 1; done
@@ -46,6 +50,8 @@ crossings:
 	$(PYTHON) benches/run_corner.py benches/rectify.sp ff_hot --vdd 1.6
 	$(PYTHON) benches/run_corner.py benches/rectify.sp ss_cold_bcs --vdd 2.0
 	$(PYTHON) benches/run_corner.py benches/rectify.sp ff_hot_wcs --vdd 2.0
+	$(PYTHON) benches/run_corner.py benches/rectify.sp sf --vdd 2.0
+	$(PYTHON) benches/run_corner.py benches/rectify.sp fs --vdd 2.0
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -10,6 +10,7 @@ import numpy as np
 COLUMNS = ("time", "vin_p", "vin_n", "vout", "icoil", "gate_p", "gate_n", "issa")
 PERIODS = 5
 MASK_FRACTION = 0.9
+SETTLED = 0.005
 
 
 class MeasureError(Exception):
@@ -215,6 +216,13 @@ def measure(wave, load_ohm=1000.0):
     start, end = bounds[0], bounds[-1]
     period = (end - start) / PERIODS
     note(f"window {start * 1e9:.3f} ns to {end * 1e9:.3f} ns, period {period * 1e9:.4f} ns")
+
+    # Refuse a window in which the output still moves, since its charge would count as output power
+    first_mean = window_mean(t, vout, bounds[0], bounds[1])
+    last_mean = window_mean(t, vout, bounds[-2], bounds[-1])
+    drift = (last_mean - first_mean) / last_mean
+    if not abs(drift) <= SETTLED:
+        raise MeasureError(f"output not settled: it moves {100 * drift:.3f} % over the window (at most {100 * SETTLED:g} %)")
 
     # Take the positive and negative peak of every period
     peaks = []

@@ -20,6 +20,8 @@ CORNERS = {
     "ff_cold": ("ff", 0, "bcs"),
     "sf": ("sf", 27, "typ"),
     "fs": ("fs", 27, "typ"),
+    "tt_bcs": ("tt", 27, "bcs"),
+    "tt_wcs": ("tt", 27, "wcs"),
     "ss_cold_bcs": ("ss", 0, "bcs"),
     "ff_hot_wcs": ("ff", 70, "wcs"),
 }
@@ -61,7 +63,7 @@ def main():
     environment = dict(os.environ, PDK="ihp-sg13g2")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    failed = done.returncode != 0 or any(word in done.stdout for word in ("Error", "error:", "Timestep too small"))
+    failed = done.returncode != 0 or any(word in done.stdout for word in ("Error", "error:", "Timestep too small", "failed!"))
     for line in done.stdout.splitlines():
         if not line.startswith(("Reference value", " Reference value")):
             print(line)

@@ -6,38 +6,49 @@ floe-bridge cold-start testbench
 * defaults for a run by hand
 .param vdd=1.6
 .param emf={0.87*vdd}
-.param vout_start={0.9*vdd}
+.param vout_start={0.95*vdd}
 .csparam target={vdd}
 
 .control
 set num_threads=1
 let period = 1/13.56e6
-let stop = 13*period
+let stop = 20*period
 let window = stop - 5*period
 let emf_now = 0.87*target
-let vout_now = 0.9*target
+let emf_last = 0
+let amplitude_last = 0
 let pass = 0
 let settled = 0
 
 * search the EMF for the target amplitude
-while pass < 8
+while pass < 10
   alterparam emf = $&emf_now
-  alterparam vout_start = $&vout_now
   reset
   echo "search pass $&pass: EMF $&emf_now V"
   tran 20p $&stop 0 50p
   let vd = v(INP) - v(INN)
   meas tran vd_high max vd from=$&window to=$&stop
   meas tran vd_low min vd from=$&window to=$&stop
-  meas tran vout_mean avg v(VOUT) from=$&window to=$&stop
   let amplitude = (vd_high - vd_low)/2
-  let vout_now = vout_mean
   echo "search pass $&pass: amplitude $&amplitude V against $&target V"
   if abs(amplitude/target - 1) < 0.003
     let settled = 1
     break
   end
-  let emf_now = emf_now*sqrt(target/amplitude)
+  let step = emf_now*(target/amplitude - 1)
+
+  * secant step once two passes exist, bounded to 30% of the EMF
+  if pass > 0
+    if (amplitude - amplitude_last)*(emf_now - emf_last) > 0
+      let step = (target - amplitude)*(emf_now - emf_last)/(amplitude - amplitude_last)
+    end
+  end
+  if abs(step) > 0.3*emf_now
+    let step = 0.3*emf_now*step/abs(step)
+  end
+  let emf_last = emf_now
+  let amplitude_last = amplitude
+  let emf_now = emf_now + step
   let pass = pass + 1
 end
 if settled = 0
@@ -51,9 +62,12 @@ set vout_90 = $&vout_90
 echo "cold start: EMF $&emf_now V, settled output $&vout_settled V"
 alterparam vout_start = 0
 reset
-tran 50p 8u 0 100p
-meas tran rise_time when v(VOUT)=$vout_90 rise=1
-let rise_us = rise_time*1e6
+tran 50p 12u 0 100p
+
+* take the rise as the time spent below 90 %, so an output that never gets there reads the whole 12 us
+let below = v(VOUT) lt $vout_90
+let time_below = integ(below)
+let rise_us = time_below[length(time_below) - 1]*1e6
 let peak_voltage_v = vecmax(v(VOUT))
 foreach stress vecmax(v(INP)) vecmax(v(INN)) vecmax(v(VOUT)-v(INP)) vecmax(v(VOUT)-v(INN))
   let candidate = $stress

@@ -22,7 +22,7 @@ echo "supply_v trip_release_mv trip_turnon_mv hysteresis_mv"
 foreach supply 1.35 1.5 1.65 1.8 1.95 2.1 2.25 2.4
   alter Vsupply dc = $supply
   let low = $supply - 0.3
-  let high = $supply + 0.3
+  let high = $supply + 0.45
   set low = $&low
   set high = $&high
 

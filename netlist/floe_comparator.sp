@@ -2,19 +2,20 @@
 
 .subckt floe_comparator IN VDD VSSA VSUB STATE OUT
 * main divider
-* about 93 kohm keeps the mean divider current near 10 uA; the ratio puts the release trip at IN = VDD
-Xmain_top IN tap VSUB rhigh w=1u l=31.69u
-Xmain_bottom tap VSSA VSUB rhigh w=1u l=31.54u
+* about 35 kohm holds the mean divider current near 27 uA; with the speed-up capacitor the tap time constant is about 8 ns
+* the ratio of 0.475 moves the release trip about 5 % above VDD, ahead of the comparator's lag
+Xmain_top IN tap VSUB rhigh w=1u l=11.88u
+Xmain_bottom tap VSSA VSUB rhigh w=1u l=10.75u
 
 * auxiliary divider from STATE
-* 4% of the top conductance lifts the tap while the switch conducts, 72 mV of hysteresis at IN
-Xaux STATE tap VSUB rhigh w=0.5u l=362.8u
-* a kick of about 100 mV at the tap makes each edge regenerative and outlasts the input's overshoot
-Xkick STATE tap cap_cmim w=2u l=2u
+* 4 % of the top conductance lifts the tap while the switch conducts, for hysteresis
+Xaux STATE tap VSUB rhigh w=0.5u l=136.05u
+* scaled with the speed-up capacitor, a kick of about 100 mV at the tap makes each edge regenerative and outlasts the input's overshoot
+Xkick STATE tap cap_cmim w=4u l=4u
 
 * speed-up capacitor
-* a 1.5 ns lead over the ramp at IN, which offsets the inverter's lag; the tap settles in about 4 ns, so the input edge is forgotten well before the release
-Xspeedup IN tap cap_cmim w=12u l=12u
+* about 0.85 pF puts the tap at about 0.8 of a fast input edge, so the comparator trips as IN passes VDD; the tap settles in about 8 ns, well before the release
+Xspeedup IN tap cap_cmim w=24u l=24u
 
 * inverter
 * L = 0.5 um is where the thresholds of sg13_hv_nmos and sg13_hv_pmos match; Wp/Wn = 4.6 centres the trip at VDD/2

@@ -237,6 +237,14 @@ def test_late_release_ignores_later_recrossing():
     assert figures["release_min_ns"] == pytest.approx(6.0, abs=0.05)
 
 
+def test_drifting_output_fails(tmp_path):
+    wave = rectifier_wave()
+    wave["vout"] = 1.8 - 0.02 * wave["time"] / wave["time"][-1]
+    path = write_wave(tmp_path / "rectify.dat", wave)
+    result, figures = run_measure(path)
+    assert_fails(result, figures, "not settled")
+
+
 # Switching faults
 def test_double_release_fails(tmp_path):
     path = write_wave(tmp_path / "rectify.dat", rectifier_wave(double_p=3))

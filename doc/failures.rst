@@ -1,0 +1,48 @@
+Design failures
+===============
+
+Each failure met while the first cut was brought up is recorded with its cause and the fix. The runs
+named are ``make rectify``, ``make trip`` or a one-off ngspice run of the same deck at tt, 27 C.
+
+Switch held on through the current zero
+---------------------------------------
+The first rectify run held each switch on until the input had fallen well below VOUT, discharging the
+output into the coil. The release trip sat 136 mV below VDD at IN, because the divider ratio had been
+set from the nominal rhigh sheet resistance (k_on = 0.537 instead of 0.497). The rhigh lengths are now
+set from the simulated resistance (160 ohm plus 1478 ohm/um at w = 1 um, 320 ohm plus 3238 ohm/um at
+w = 0.5 um), and k is set from the simulated trip point of the trip bench, which puts the release trip
+within 1 mV of VDD at 1.8 V.
+
+Multiple pulsing with a compensated divider
+-------------------------------------------
+With 0.29 pF across each divider leg, the tap time constant was about 24 ns. The tap remembered the
+input's overshoot at turn-on and sat up to 50 mV below the trip point for the first 10 ns of
+conduction, so each switch turned off and on again several times per half period. The bottom
+capacitor was removed and the speed-up capacitor reduced, so the tap settles in a few nanoseconds.
+
+Double pulse after turn-on
+--------------------------
+The auxiliary leg was first switched by a small nMOS from VSSA, engaged through the tap's own time
+constant. When the switch turned on, the input fell back from its overshoot before the tap had moved
+to its on-state ratio, and the switch released again 3 ns later. The auxiliary divider is now fed from
+STATE, the driver node that is high while the switch conducts, and a 2 um cap_cmim from STATE to the
+tap gives an immediate kick of about 100 mV that makes both edges regenerative. This also corrects the
+polarity of the hysteresis: the turn-on trip lies about 72 mV above the release trip at IN.
+
+Release 6 ns late
+-----------------
+The release came 6 ns after the current zero. The tap lagged the input by 2.4 ns, mostly through the
+body capacitance of the 795 um auxiliary rhigh and the inverter's Miller capacitance, and the inverter
+output lagged by another 3 ns under the tap's slope of about 2.4 mV/ns. The auxiliary rhigh was
+narrowed to 0.5 um (363 um long), the inverter was doubled to 4 um and 18.4 um for more gain-bandwidth,
+the switch was narrowed from 500 um to 300 um to steepen the tap's slope, and the speed-up capacitor
+was enlarged to 12 um by 12 um to give the tap a lead. A slow ramp through the trip then reaches the
+gate's mid-rail about 5 ns after IN crosses VDD.
+
+Turn-off delay read from the wrong zero
+---------------------------------------
+The rectify measurement first matched each release to the nearest falling zero of the switch current.
+A release 6.7 ns late was matched to the current's next recrossing of zero, after the input
+transition, and read -5.5 ns. A release is now matched to the last falling zero before it within half
+a period, and only a release with none there is treated as early. A test with a late release and a
+later recrossing covers it.

@@ -1,0 +1,135 @@
+# floe-bridge
+
+floe-bridge is a 13.56 MHz active full-wave rectifier for the IHP SG13G2 process. It turns the
+voltage of an implant's receiving coil into the implant's DC supply, and its main figure is power
+conversion efficiency (PCE). Every device is sg13_hv, because the coil swing exceeds the 1.2 V rating
+of the core devices. Each pMOS switch is driven by its own comparator, an inverter fed by an rhigh
+divider with an auxiliary divider and a cap_cmim speed-up capacitor, so the switch opens near the
+current zero instead of conducting back like a diode-connected MOS.
+
+This is the first cut: every block is designed at transistor level and simulated as a schematic with
+estimated wire loads. The core is not drawn yet.
+
+## Block diagram
+
+```
+            INP                                          INN
+   coil ----+-------------------+      +-------------------+---- coil
+            |                   |      |                   |
+            |   floe_core       |      |                   |
+            |  +-----------+  +-+------+-+  +-----------+  |
+            +--| comparator|--| driver   |  | comparator|--+
+            |  |  (P side) |  | P  N     |--|  (N side) |  |
+            |  +-----------+  +-+------+-+  +-----------+  |
+            |                   |      |                   |
+            +--[pswitch P]--+---+      +---+--[pswitch N]--+
+            |   [bodybias]  |   VOUT       |  [bodybias]   |
+            |               +--------------+               |
+            |        floe_npair (cross-coupled, edge caps) |
+            +------------------- VSSP ---------------------+
+```
+
+The cross-coupled nMOS pair ties the lower input to VSSP in each half cycle. The pMOS switch of the
+upper input connects it to VOUT while its comparator says the input is above the output. A dynamic
+body-bias pair ties each switch's n-well to the higher of its input and VOUT. The nMOS devices share
+the substrate, so they get no body bias.
+
+## Pins
+
+| pin | direction | domain | description |
+|---|---|---|---|
+| INP, INN | in | coil | coil terminals |
+| VOUT | out | VOUT | rectified output, the drains of both pMOS switches only |
+| VDD | in | VOUT | supply of comparators and drivers; connect to VOUT at the chip level |
+| VSSA | in | ground | return of the dividers and comparator nMOS sources, no substrate tap |
+| VSSP | in | ground | power ground of the nMOS pair and drivers, the only substrate tie |
+
+VDD, VSSA and VSSP are separate so that the bias current (VSSA) and the gate-drive current (VSSP) can
+each be measured. The testbenches tie VDD to VOUT and both grounds to 0 V through ammeters.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+You need the tools of this machine (ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
+NumPy) and the sign-off command `signoff`, which the project uses and does not contain. Two commands
+do all the set-up and work on a fresh clone:
+
+| command | what it does |
+|---|---|
+| `make rectify` | runs the rectifier at the typical corner, 2.0 V peak, and prints its figures |
+| `make check` | installs pytest if it is missing, runs the unit tests, then `signoff run signoff/floe_bridge.toml` |
+
+`make check` is also what CI runs (`.ci/run`). The last line of `signoff run` is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, with its best figure and reason. The first cut ends in SIGNOFF OPEN.
+
+Other targets: `make rectify CORNER=ss_cold VDD=1.6`, `make startup`, `make trip CORNER=ff_hot`,
+`make trip-corners`, `make release CORNER=tt`, `make crossings`, `make tables` (the sizing sweeps, about
+90 s) and `make sizes` (the derivation alone).
+
+## Testbenches
+
+Every bench drives the rectifier from a series L-R-C coil tank with Q = 20 at 13.56 MHz (L = 1.5 uH,
+R = 6.39 ohm, C = 91.8 pF), split about the EMF source, into 1 kohm in parallel with 1 nF. A corner's
+vdd is the target differential amplitude Vpeak. The deck searches the EMF (secant steps from 0.87
+Vpeak) until the peak of V(INP) - V(INN) in the last five periods is within 0.3 % of the target, and
+`benches/measure_rectify.py` fails the run if the defined Vpeak misses by more than 0.5 %.
+
+| bench | what it prints |
+|---|---|
+| `benches/rectify.sp` | output precharged to 0.95 Vpeak, 20 periods, the last 5 measured: pce_pct, vout_ratio, reverse_charge_pct, turnoff_delay_ns (and per switch), release_min_ns, release_max_ns, bias_ua, gate_edges, vpeak_v |
+| `benches/startup.sp` | the same EMF search, then a cold start from 0 V for 12 us: rise_us, peak_voltage_v |
+| `benches/trip.sp` | DC trip points of the comparator over VDD 1.35 to 2.4 V (see `doc/trip_point.rst`) |
+| `benches/release.sp` | the comparator's release after an input edge and a ramp, and the tap's residue of the edge |
+
+The definitions of the rectify figures are those of the specification: Vpeak is the mean of the
+largest abs(Vd) per half period, PCE is mean(VOUT^2/RL) over mean(Vd x Icoil), forward and reverse
+charge come from the coil current while abs(Vd) >= 0.9 VOUT, and the turn-off delay runs from the last
+falling zero of a switch's current before its release to its gate at mid-rail. rise_us is the time
+the output spends below 90 % of the precharged run's settled output during the 12 us cold start, so
+an output that never gets there reads 12 us. The measurement refuses a window in which the output
+moves by more than 0.5 %, and a half period with two releases of one switch.
+
+## Sizing
+
+`design/size.py` builds gm/ID, threshold, switch, delay, trip-point, mismatch and rhigh tables by
+ngspice sweeps at tt 27 C, ss 0 C, ss 70 C and ff 70 C (committed in `design/tables/`, generated),
+and derives every size with its reason; `make sizes` prints the derivation and writes
+`design/sizes.json`. `tests/test_sizes.py` checks that the netlists use those sizes. The main choices:
+
+SIZING_TABLE
+
+## Design notes
+
+The coil current is far from a sine. The series tank leaves strong odd harmonics, so the current is
+triangular near the input transitions, and its slope at the switch current's zero is 0.68 mA/ns at
+tt, 2.0 V peak, about three times the sine's 0.24 mA/ns. IN - VOUT falls through zero at about
+18 mV/ns there, so a millivolt of trip error at the tap moves the release by about 0.12 ns rather than
+the 0.4 ns first budgeted.
+
+The input edge after a release is fast (1 to 2 V/ns without the edge capacitors), and the comparator
+and driver need a few nanoseconds, so without help the input overshoots VOUT by up to 0.9 V before
+its switch conducts. Because Vpeak includes that overshoot, the amplitude search then settles with a
+low VOUT. Three measures keep the overshoot small: a 15 pF cap_cmim on each input slows the edge, the
+large speed-up capacitor makes the tap follow a fast edge at about 0.8 of its swing so the comparator
+trips as IN reaches VOUT, and a strong pull-down in the driver's last stages turns the switch on
+quickly. The design failures met on the way are in `doc/failures.rst`, and the design review's
+findings with their cover in `doc/design_review.rst`.
+
+## Known open faults
+
+OPEN_FAULTS
+
+## CPU time
+
+CPU_TIME
+
+## Reference
+
+The comparator with main and auxiliary dividers and a speed-up capacitor, the dynamic body bias and
+the switch sizing follow "A low-power CMOS active rectifier for implanted biomedical applications"
+(Federal University of Itajubá, 2017), sections 4.3, 5.3 and 5.2 to 5.5 (a dissertation in Portuguese;
+the title is given in translation).
