@@ -11,7 +11,7 @@ AT = $(if $(VDD),--at vdd=$(VDD),)
 all: check
 
 # Build from source, then the unit tests and the whole sign-off
-check: test signoff
+check: sizes test signoff
 
 test:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
@@ -26,6 +26,7 @@ tables:
 
 sizes:
 	$(PYTHON) design/size.py --derive-only
+	git diff --quiet -- design/sizes.json || { echo "design/sizes.json differs from its derivation"; exit 1; }
 
 # One bench at one corner, schematic, no mismatch samples
 rectify:
@@ -54,6 +55,7 @@ crossings:
 	$(PYTHON) benches/run_corner.py benches/rectify.sp fs --vdd 2.0
 
 plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) doc/plots.py
 
 clean:

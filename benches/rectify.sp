@@ -8,6 +8,7 @@ floe-bridge rectify testbench
 .param emf={0.87*vdd}
 .param vout_start={0.95*vdd}
 .csparam target={vdd}
+.csparam vout_start={0.95*vdd}
 
 .control
 set num_threads=1
@@ -15,6 +16,7 @@ let period = 1/13.56e6
 let stop = 20*period
 let window = stop - 5*period
 let emf_now = 0.87*target
+let vout_now = vout_start
 let emf_last = 0
 let amplitude_last = 0
 let pass = 0
@@ -23,6 +25,7 @@ let settled = 0
 * search the EMF for the target amplitude
 while pass < 10
   alterparam emf = $&emf_now
+  alterparam vout_start = $&vout_now
   reset
   echo "search pass $&pass: EMF $&emf_now V"
   tran 20p $&stop 0 50p
@@ -30,6 +33,8 @@ while pass < 10
   meas tran vd_high max vd from=$&window to=$&stop
   meas tran vd_low min vd from=$&window to=$&stop
   let amplitude = (vd_high - vd_low)/2
+  let vout_wave = v(VOUT)
+  let vout_now = vout_wave[length(vout_wave) - 1]
   echo "search pass $&pass: amplitude $&amplitude V against $&target V"
   if abs(amplitude/target - 1) < 0.003
     let settled = 1

@@ -65,13 +65,14 @@ Where the cover is still open, the row says so and the item stands in ``signoff/
    * - R8
      - The bias budget assumed a large overdrive that does not exist.
      - medium
-     - Trip-point current chosen first (about 50 uA while its switch conducts).
+     - Trip-point current chosen first (about 45 uA while its switch conducts); the sizing script
+       shows the mismatch share is still exceeded (open).
      - bias_current; mismatch rows.
    * - R9
      - The loss lines did not add up and the switch width contradicted its own rule.
      - medium
-     - Widths from the sizing script; the switch was narrowed to steepen the tap's slope (see
-       ``doc/failures.rst``).
+     - Widths from the sizing script, which now prints the loss lines; the switch was narrowed from
+       the 440 um loss minimum to 300 um to steepen the tap's slope (see ``doc/failures.rst``).
      - pce, pce_high.
    * - R10
      - The CPU budget had no margin.
@@ -88,9 +89,11 @@ Where the cover is still open, the row says so and the item stands in ``signoff/
    * - S2
      - A speed-up capacitor with a 9 ns tap time constant remembers the input edge at the release.
      - medium
-     - Tap time constant kept near 4 ns (small inverter gate, narrow auxiliary rhigh), so the edge
-       residue after 30 ns is below 0.1 mV.
-     - release_late at ss_cold and ff_hot (the passive corners move the time constant).
+     - Not fixed. The 0.86 pF speed-up capacitor that anticipates the turn-on gives a tap time
+       constant near 8 ns and leaves about 12 mV of edge residue at the tap 30 ns after the edge
+       at tt, moving by tens of millivolts over the passive corners.
+     - ``make release`` at tt and the passive corners (``doc/trip_point.rst``); open in
+       ``signoff/pending`` (edge_residue).
    * - S3
      - The mismatch run judges only reverse charge, so early or repeated releases pass.
      - high

@@ -46,3 +46,33 @@ A release 6.7 ns late was matched to the current's next recrossing of zero, afte
 transition, and read -5.5 ns. A release is now matched to the last falling zero before it within half
 a period, and only a release with none there is treated as early. A test with a late release and a
 later recrossing covers it.
+
+Input overshoot and a collapsed output
+--------------------------------------
+With the release fixed, the amplitude search at 2.0 V peak settled with VOUT at only 1.1 V (PCE 60 %,
+VOUT/Vpeak 0.55). After each release the nMOS pair flipped and the rising input slewed at 1 to 2 V/ns,
+while the comparator and driver needed 2 to 4 ns to turn the switch on, so the input overshot VOUT by
+up to 0.9 V. Vpeak includes that overshoot, so the search lowered the EMF until the overshoot alone
+was 2.0 V. At VDD = 1.1 V the comparators were slower still, which held the circuit there. A 15 pF
+cap_cmim on each input now slows the edge to about 0.2 V/ns, the divider was lowered to about 34 kohm
+with a 0.86 pF speed-up capacitor so the tap follows a fast edge, the driver's nMOS were widened for a
+fast turn-on, and the divider ratio was lowered to 0.475 so that the release lands after the current
+zero. At tt, 2.0 V peak, PCE rose to 84 % and VOUT/Vpeak to 0.93.
+
+Amplitude search that did not settle
+------------------------------------
+The first search scaled the EMF by the ratio of target to measured amplitude, restarting the tank
+from rest and the output from a fixed precharge on each pass. Where the amplitude hardly moves with
+the EMF, or the circuit has two states, it wandered for all its passes. The search now takes secant
+steps bounded to 30 % of the EMF, and each pass starts the output at the level where the previous pass
+ended, so the last pass has settled for several tens of periods.
+
+Low output state at low amplitude (open)
+----------------------------------------
+At 1.6 and 1.8 V peak at tt, and at ss 70 C at 2.0 V peak, the circuit ends in a second state with
+VOUT near 0.55 Vpeak. During the first periods of a run the tank's amplitude is below the precharged
+output, so neither switch conducts and the output sags. Near VDD = 1 V the comparator inverter runs in
+weak inversion, the release comes up to 10 ns late, and the switch conducts back into the coil, which
+drains the output further. The cold start at 1.6 V peak ends in this state too, so its rise time reads
+the whole 12 us. This is the main open fault of the first cut, and the rows that it affects are listed
+in ``signoff/pending``.

@@ -2,7 +2,7 @@
 
 .subckt floe_comparator IN VDD VSSA VSUB STATE OUT
 * main divider
-* about 35 kohm holds the mean divider current near 27 uA; with the speed-up capacitor the tap time constant is about 8 ns
+* about 34 kohm holds the mean divider current near 27 uA; with the speed-up capacitor the tap time constant is about 8 ns
 * the ratio of 0.475 moves the release trip about 5 % above VDD, ahead of the comparator's lag
 Xmain_top IN tap VSUB rhigh w=1u l=11.88u
 Xmain_bottom tap VSSA VSUB rhigh w=1u l=10.75u
@@ -10,16 +10,16 @@ Xmain_bottom tap VSSA VSUB rhigh w=1u l=10.75u
 * auxiliary divider from STATE
 * 4 % of the top conductance lifts the tap while the switch conducts, for hysteresis
 Xaux STATE tap VSUB rhigh w=0.5u l=136.05u
-* scaled with the speed-up capacitor, a kick of about 100 mV at the tap makes each edge regenerative and outlasts the input's overshoot
+* a step of about 47 mV at the tap (100 mV referred to IN) when STATE switches makes each edge regenerative
 Xkick STATE tap cap_cmim w=4u l=4u
 
 * speed-up capacitor
-* about 0.85 pF puts the tap at about 0.8 of a fast input edge, so the comparator trips as IN passes VDD; the tap settles in about 8 ns, well before the release
+* about 0.86 pF makes the tap follow a fast input edge at about 0.9 of its swing, so the comparator trips as IN reaches VDD
 Xspeedup IN tap cap_cmim w=24u l=24u
 
 * inverter
-* L = 0.5 um is where the thresholds of sg13_hv_nmos and sg13_hv_pmos match; Wp/Wn = 4.6 centres the trip at VDD/2
-* about 50 uA at the trip while its switch conducts
+* L = 0.5 um is where the thresholds of sg13_hv_nmos and sg13_hv_pmos lie closest; Wp/Wn = 4.6 as tuned in the whole rectifier
+* about 45 uA at the trip while its switch conducts
 Xinv_p OUT tap VDD VDD sg13_hv_pmos w=18.4u l=0.5u ng=2
 Xinv_n OUT tap VSSA VSUB sg13_hv_nmos w=4u l=0.5u ng=1
 

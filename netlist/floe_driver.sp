@@ -3,7 +3,7 @@
 .subckt floe_driver IN VDD VSSP OUT STATE
 * stage 1, drives STATE
 * its trip point sits at the comparator output's balance, so near the trip the chain amplifies as one
-* twice the first cut, for a faster STATE edge
+* 2 um for a fast STATE edge, which also drives the auxiliary divider and kick capacitor
 Xstage1_p STATE IN VDD VDD sg13_hv_pmos w=8u l=0.5u ng=1
 Xstage1_n STATE IN VSSP VSSP sg13_hv_nmos w=2u l=0.5u ng=1
 

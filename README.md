@@ -49,7 +49,42 @@ each be measured. The testbenches tie VDD to VOUT and both grounds to 0 V throug
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic netlists with estimated wire loads (no layout yet), from
+`signoff run signoff/floe_bridge.toml` (`make check`) on this revision; the mismatch column is the
+range over the 20 fixed seeds at tt. Limits are the specification's, as locked in
+`signoff/floe_bridge.limits.toml`. "no value" means the run did not yield the figure, for the reason
+given in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | mismatch (tt) | status |
+|---|---|---|---|---|---|---|---|
+| PCE at 2.0 V peak | >= 75 % | 83.96 | 75.18 | 56.76 | no value | 83.71 to 84.04 | pending |
+| VOUT / Vpeak at 2.0 V peak | >= 0.85 | 0.931 | 0.720 | 0.550 | no value | 0.925 to 0.931 | pending |
+| turn-off delay, slow corners | <= 3 ns | 1.48 | 7.47 | 10.80 | no value | 1.00 to 2.90 | pending |
+| reverse charge at 2.0 V peak | <= 5 % | 4.53 | 7.54 | 3.68 | no value | 4.18 to 6.12 | pending |
+| cold start at 1.6 V peak | <= 10 us | no value | 0.57 | no value | no value | | pending |
+| bias current at tt | <= 80 uA | 74.99 | | | | 71.9 to 74.9 | met |
+| gate edges at tt | 20 | 20 | | | | 20 | met |
+| gate edges, every corner | 20 | 20 | 20 | 20 | no value | | pending |
+| gate edges at 1.6 and 2.6 V peak | 20 | 2.6 V: 20 | 20 and 20 | 2.6 V: 20 | no value | | pending |
+| model PCE against transistors | <= 3 points | not built | | | | | pending |
+| PCE at 2.0 V peak (stretch) | >= 85 % | 83.96 | | | | | stretch |
+| PCE at 1.6 V peak (stretch) | >= 70 % | no value | 29.01 | no value | no value | | stretch |
+
+The project adds rows of its own for the release window and the cold-start overshoot:
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | mismatch (tt) | status |
+|---|---|---|---|---|---|---|---|
+| earliest release after the current zero | >= 0.5 ns | 1.48 | 7.47 | 10.78 | no value | 0.155 to 2.35 | pending |
+| latest release after the current zero | <= 3 ns | 1.48 | 7.47 | 10.80 | no value | 1.00 to 2.90 | corners pending, mismatch met |
+| gate edges across the mismatch run | 20 | | | | | 20 | met |
+| highest device voltage, cold start at 2.6 V peak | <= 3.3 V | 2.879 | 2.828 | 2.785 | 2.857 | | met |
+
+At tt the PCE stays near 83 % from 2.0 to 2.6 V peak; the sweep below is `make plots` (schematic,
+tt). At 1.6 and 1.8 V peak the amplitude search does not settle (see Known open faults).
+
+![PCE against amplitude](doc/pce_vs_amplitude.png)
+
+![Switching at 2.0 V peak](doc/switching_2v0.png)
 
 ## Running it
 
@@ -100,7 +135,21 @@ ngspice sweeps at tt 27 C, ss 0 C, ss 70 C and ff 70 C (committed in `design/tab
 and derives every size with its reason; `make sizes` prints the derivation and writes
 `design/sizes.json`. `tests/test_sizes.py` checks that the netlists use those sizes. The main choices:
 
-SIZING_TABLE
+| block | device | size | reason |
+|---|---|---|---|
+| floe_pswitch | pMOS switch | 300 um / 0.5 um, 30 fingers | narrower than the 440 um loss minimum, for a steeper tap slope at the current zero (Rp = 34 ohm) |
+| floe_npair | cross-coupled nMOS | 340 um / 0.6 um, 34 fingers | Rn about 10 ohm at VGS = 1.8 V |
+| floe_npair | edge capacitors | 2 x 71 um x 71 um cap_cmim per input (15 pF) | slow the input edge to about 0.2 V/ns, within the MIM's largest allowed area |
+| floe_bodybias | cross-gated pMOS | 10 um / 0.5 um | charges the switch n-well within an input transition |
+| floe_driver | four inverters | pMOS 8, 32, 128, 240 um; nMOS 2, 12, 32, 160 um; 0.5 um | taper of four, wide last pMOS for the timed turn-off, wide nMOS for a fast turn-on |
+| floe_comparator | inverter | pMOS 18.4 um, nMOS 4 um, 0.5 um | thresholds closest at 0.5 um; about 45 uA at the trip |
+| floe_comparator | main divider | rhigh 1 um x 11.88 um and 10.75 um (34 kohm) | tap time constant about 8 ns; ratio 0.475 puts the release trip 5 % above VDD |
+| floe_comparator | auxiliary divider | rhigh 0.5 um x 136 um from STATE | 4 % of the top conductance, 72 mV of hysteresis at IN at 1.8 V |
+| floe_comparator | speed-up capacitor | cap_cmim 24 um x 24 um | the tap follows a fast input edge at 0.9 of its swing |
+| floe_comparator | kick capacitor | cap_cmim 4 um x 4 um from STATE | a 47 mV step at the tap makes both edges regenerative |
+
+Several comparator values (Wp/Wn = 4.6, the 0.475 ratio, the 34 kohm divider) were tuned in the
+whole-circuit rectify runs; the script prints them as such, with the rule value beside each.
 
 ## Design notes
 
@@ -121,11 +170,31 @@ findings with their cover in `doc/design_review.rst`.
 
 ## Known open faults
 
-OPEN_FAULTS
+These are listed in `signoff/pending` and described in `doc/failures.rst` and
+`doc/trip_point.rst`:
+
+- **Low output state.** At 1.6 and 1.8 V peak, and at ss 70 C at 2.0 V peak, the circuit ends with
+  VOUT near 0.55 Vpeak. Near VDD = 1 V the comparator inverter runs near weak inversion, the release
+  comes up to 10 ns late, and the switch conducts back into the coil.
+- **Double release at ff 70 C.** The P switch releases twice in one half period at 2.0 and 2.6 V peak.
+- **Trip drift.** The release trip moves by 8 to 34 mV at the tap over the four corners, mostly with
+  temperature, and by about 35 mV at sf and fs; nothing is trimmed.
+- **Edge residue.** The speed-up capacitor leaves about 12 mV of the input edge at the tap at the
+  release, which moves with the passive corner.
+- **Mismatch.** The narrow divider strips give about 10 mV sigma at the tap; one seed of 20 releases
+  0.16 ns after the zero.
+- **Bias at high amplitude.** The bias current grows with VOUT, to 161 uA at 2.6 V peak at tt (the
+  specification bounds it at 2.0 V peak only).
+- **Area.** The four edge capacitors take about 20,000 um2; they belong to floe_npair, which stays
+  outside the drawn core.
 
 ## CPU time
 
-CPU_TIME
+The first whole-circuit rectify run (three EMF passes of 13 periods each at tt) took 103 s of CPU on
+one thread. A rectify pass of 20 periods now takes about 15 to 20 s, and a search settles in 3 to 6
+passes, so a rectify run takes 1 to 2 minutes and a cold start about 3 minutes. The whole
+`signoff run`, with 20 mismatch seeds, 4 corners at three amplitudes, 8 cold starts and the planted
+fault, took 12.5 minutes on 8 cores (73 CPU minutes) on this revision.
 
 ## Reference
 
