@@ -2,6 +2,7 @@
 """Run a plain bench at one corner of the kit."""
 
 import argparse
+import re
 import os
 import shutil
 import subprocess
@@ -30,7 +31,8 @@ CORNERS = {
 def deck_text(deck, corner, vdd):
     process, temp, passive = CORNERS[corner]
     lines = deck.read_text().splitlines()
-    body = "\n".join(lines[1:]).replace("../netlist/", f"{ROOT}/netlist/").replace(".include coil_tank.sp", f".include {ROOT}/benches/coil_tank.sp")
+    # point relative includes at the deck's own folder, since ngspice runs in the run folder
+    body = re.sub(r"(?m)^\.include (?!/)(\S+)", lambda match: f".include {(deck.parent / match[1]).resolve()}", "\n".join(lines[1:]))
     header = [
         f"{lines[0]} at {corner}",
         f".lib {MODELS}/models/cornerMOShv.lib mos_{process}",

@@ -109,8 +109,8 @@ Other targets: `make rectify CORNER=ss_cold VDD=1.6`, `make startup`, `make trip
 
 Every bench drives the rectifier from a series L-R-C coil tank with Q = 20 at 13.56 MHz (L = 1.5 uH,
 R = 6.39 ohm, C = 91.8 pF), split about the EMF source, into 1 kohm in parallel with 1 nF. A corner's
-vdd is the target differential amplitude Vpeak. The deck searches the EMF (secant steps from 0.87
-Vpeak) until the peak of V(INP) - V(INN) in the last five periods is within 0.3 % of the target, and
+vdd is the target differential amplitude Vpeak. The deck searches the EMF (`benches/search.ctl`,
+secant steps from 0.87 Vpeak, each pass starting the output where the last one ended) until the peak of V(INP) - V(INN) in the last five periods is within 0.3 % of the target, and
 `benches/measure_rectify.py` fails the run if the defined Vpeak misses by more than 0.5 %.
 
 | bench | what it prints |
