@@ -42,7 +42,8 @@ Where the cover is still open, the row says so and the item stands in ``signoff/
      - high
      - Every bulk, ptap and rhigh body of the core is on VSSP; VSSA carries only divider bottoms and
        comparator nMOS sources.
-     - Netlist review of ``netlist/``; LVS of the drawn core is not built yet (pending).
+     - Every nMOS bulk and rhigh body in ``netlist/`` was checked to be on VSSP (VSUB); LVS of the
+       drawn core is not built yet (pending).
    * - R5
      - At start-up and at 1.6 V peak the comparator runs near Vtn + abs(Vtp).
      - high
