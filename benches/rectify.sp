@@ -8,7 +8,8 @@ floe-bridge rectify testbench
 .param emf={0.87*vdd}
 .param vout_start={0.95*vdd}
 .csparam target={vdd}
-.csparam vout_start={0.95*vdd}
+.csparam vout_start={vout_start}
+.csparam emf_start={emf}
 
 .control
 set num_threads=1

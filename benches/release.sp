@@ -8,6 +8,7 @@ floe-bridge comparator release testbench
 .param supply=1.8
 .param slope=18e6
 .csparam ramp={slope}
+.csparam half={supply/2}
 .options method=gear reltol=1e-4
 
 * input edge, conduction plateau, then the ramp through VDD at the release
@@ -28,7 +29,7 @@ Xdrive_settled compare_settled VDD 0 gate_settled spare floe_driver
 set num_threads=1
 tran 5p 62n
 let crossing = 42n + 0.05/ramp
-meas tran gate_mid when v(gate)=0.9 rise=1
+meas tran gate_mid when v(gate)=$&half rise=1
 let release_ns = (gate_mid - crossing)*1e9
 meas tran tap_plateau find v(xcompare.tap) at=41n
 meas tran tap_settled find v(xsettled.tap) at=41n

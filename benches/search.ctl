@@ -3,7 +3,7 @@
 let period = 1/13.56e6
 let stop = 20*period
 let window = stop - 5*period
-let emf_now = 0.87*target
+let emf_now = emf_start
 let vout_now = vout_start
 let emf_last = 0
 let amplitude_last = 0

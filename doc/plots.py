@@ -7,8 +7,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build/plots"
 AMPLITUDES = (1.6, 1.8, 2.0, 2.2, 2.4, 2.6)

@@ -18,7 +18,7 @@ Xstage3_p third second VDD VDD sg13_hv_pmos w=128u l=0.5u ng=16
 Xstage3_n third second VSSP VSSP sg13_hv_nmos w=32u l=0.5u ng=4
 
 * stage 4, drives the switch gate
-* the pMOS side is wide because turn-off is the timed edge; the 160 um nMOS speeds the turn-on into the 1.1 pF switch gate
+* the pMOS side is wide because turn-off is the timed edge; the 160 um nMOS speeds the turn-on into the 0.5 pF switch gate
 Xstage4_p OUT third VDD VDD sg13_hv_pmos w=240u l=0.5u ng=24
 Xstage4_n OUT third VSSP VSSP sg13_hv_nmos w=160u l=0.5u ng=16
 .ends floe_driver
