@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while the first cut was brought up is recorded with its cause and the fix. The runs
-named are ``make rectify``, ``make trip`` or a one-off ngspice run of the same deck at tt, 27 C.
+named are ``make rectify``, ``make trip`` or a one-off ngspice run of the same deck at tt, 27 C, all
+on the schematic netlists.
 
 Switch held on through the current zero
 ---------------------------------------

@@ -61,7 +61,8 @@ Release bench
 ``benches/release.sp`` drives the comparator and driver with an input edge, a 30 ns plateau 50 mV
 above VDD, and a ramp of 18 mV/ns through VDD. It prints the gate's mid-rail crossing after IN crosses
 VDD (release_ns) and the tap's residue of the input edge at the end of the plateau (residue_mv),
-against a copy of the comparator held at the plateau level. Results at VDD = 1.8 V:
+against a copy of the comparator held at the plateau level. Results from ``make release`` at
+VDD = 1.8 V (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +102,8 @@ still open. A residue that is negative, or taken after the release, is marked.
 
 Crossings
 ---------
-The rectify bench was also run once outside the corners with ``make crossings`` and at sf and fs:
+The rectify bench was also run once outside the corners and at sf and fs with ``make crossings``
+(schematic):
 
 .. list-table::
    :header-rows: 1
