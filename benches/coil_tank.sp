@@ -12,7 +12,9 @@ Lcoil_n coil_n1 coil_n2 0.75u
 Ctune_n coil_n2 INN 183.6p
 
 * rectifier with VDD on VOUT and both grounds on ammeters
-Xdut INP INN VOUT VDD VSSA VSSP floe_bridge
+* the output pin has its own ammeter, so it reads the switch current alone
+Xdut INP INN vout_pin VDD VSSA VSSP floe_bridge
+Vsense_out vout_pin VOUT 0
 Vsense_vdd VOUT VDD 0
 Vsense_vssa VSSA 0 0
 Vsense_vssp VSSP 0 0

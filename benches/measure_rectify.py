@@ -7,9 +7,9 @@ import sys
 
 import numpy as np
 
-COLUMNS = ("time", "vin_p", "vin_n", "vout", "icoil", "gate_p", "gate_n", "issa")
+COLUMNS = ("time", "vin_p", "vin_n", "vout", "icoil", "iswitch", "gate_p", "gate_n", "issa")
 PERIODS = 5
-MASK_FRACTION = 0.9
+GATE_OFF = 0.9
 SETTLED = 0.005
 
 
@@ -122,48 +122,48 @@ def window_mean(t, y, start, end):
     return integrate(times, values) / (end - start)
 
 
-def insert_zeros(t, columns, key):
-    x = columns[key]
-    index = np.flatnonzero(np.sign(x[:-1]) * np.sign(x[1:]) < 0)
-    if not index.size:
-        return t, columns
-    fraction = x[index] / (x[index] - x[index + 1])
-    added = t[index] + fraction * (t[index + 1] - t[index])
-    order = np.argsort(np.concatenate((t, added)), kind="stable")
-    merged = {}
-    for name, column in columns.items():
-        values = np.zeros(index.size) if name == key else column[index] + fraction * (column[index + 1] - column[index])
-        merged[name] = np.concatenate((column, values))[order]
-    return np.concatenate((t, added))[order], merged
+def current_zero(t, current, release, half, switch):
+    """Time at which the conduction lobe before a release falls to zero."""
+    lobe = np.flatnonzero((t >= release - half) & (t <= release))
+    if lobe.size < 2:
+        raise MeasureError(f"no samples of the {switch} switch current before the release at {release * 1e9:.3f} ns")
+
+    # Anchor the search at the middle of the lobe's forward charge, which edge spikes barely move
+    forward = np.maximum(current[lobe], 0.0)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (forward[1:] + forward[:-1]) * np.diff(t[lobe]))))
+    if not charge[-1] > 0:
+        raise MeasureError(f"the {switch} switch carries no forward current before the release at {release * 1e9:.3f} ns")
+    middle = lobe[np.searchsorted(charge, 0.5 * charge[-1])]
+
+    # Take the first sample at or below zero after it, so that a lobe cut off by its release counts too
+    after = np.flatnonzero((t > t[middle]) & (t <= release + half) & (current <= 0))
+    if not after.size:
+        raise MeasureError(f"the {switch} switch current does not fall to zero around the release at {release * 1e9:.3f} ns")
+    index = after[0]
+    high, low = current[index - 1], current[index]
+    return t[index - 1] + (t[index] - t[index - 1]) * high / (high - low)
 
 
-def coil_charges(t, vd, vout, icoil, start, end):
-    """Forward and reverse coil charge in coulombs where |Vd| >= 0.9 vout."""
-    times, (vd, vout, icoil) = clip_window(t, start, end, vd, vout, icoil)
-    columns = {"vd": vd, "vout": vout, "icoil": icoil}
-
-    # Split segments where Vd, the mask margin and the current change sign
-    times, columns = insert_zeros(times, columns, "vd")
-    columns["margin"] = np.abs(columns["vd"]) - MASK_FRACTION * columns["vout"]
-    times, columns = insert_zeros(times, columns, "margin")
-    times, columns = insert_zeros(times, columns, "icoil")
-
-    # Classify each segment at its midpoint
-    middle = {name: 0.5 * (column[1:] + column[:-1]) for name, column in columns.items()}
-    charge = middle["icoil"] * np.diff(times)
-    aligned = np.where(middle["margin"] >= 0, charge * np.sign(middle["vd"]), 0.0)
-    forward = float(np.sum(aligned[aligned > 0]))
-    reverse = -float(np.sum(aligned[aligned < 0]))
-    return forward, reverse
+def switch_off(t, gate, vout, release, half):
+    """Time at which the gate, rising after a release, passes GATE_OFF of the output."""
+    above = np.flatnonzero((t > release) & (t <= release + half) & (gate >= GATE_OFF * vout))
+    return t[above[0]] if above.size else release + half
 
 
-def release_delays(t, gate, vout, current, start, end, period, switch):
-    """Signed delays in seconds from each switch-current zero to the release of that switch."""
+def reverse_charge(t, current, first, last):
+    """Charge that flows back through a switch between two times, in coulombs."""
+    if not last > first:
+        return 0.0
+    times, (values,) = clip_window(t, first, last, current)
+    return -integrate(times, np.minimum(values, 0.0))
+
+
+def release_timing(t, gate, vout, current, start, end, period, switch):
+    """Signed delays in seconds from each switch-current zero to the release of that switch, and the reverse lobes."""
     half = 0.5 * period
     releases = crossings(t, gate - 0.5 * vout, +1)
-    zeros = crossings(t, current, -1)
 
-    # Releases less than half a period apart, or matched to the same current zero, are a double release.
+    # Releases less than half a period apart are a double release.
     nearby = releases[(releases >= start - half) & (releases < end)]
     close = np.flatnonzero(np.diff(nearby) < half)
     if close.size:
@@ -171,33 +171,18 @@ def release_delays(t, gate, vout, current, start, end, period, switch):
         raise MeasureError(
             f"double release of the {switch} switch at {first * 1e9:.3f} ns and {nearby[close[0] + 1] * 1e9:.3f} ns"
         )
-
-    in_window = releases[(releases >= start) & (releases < end)]
-    if not in_window.size:
+    if not np.count_nonzero(nearby >= start):
         raise MeasureError(f"no release of the {switch} switch in the window")
 
-    # Match each release to the last falling zero of its current before it; only a release with none
-    # in the half period before it is early, and is matched to the next zero, so it reads negative.
-    matched = []
-    for release in in_window:
-        distance = zeros - release
-        before = np.flatnonzero((distance <= 0) & (distance >= -half))
-        after = np.flatnonzero((distance > 0) & (distance <= half))
-        if before.size:
-            matched.append(before[-1])
-        elif after.size:
-            matched.append(after[0])
-        else:
-            raise MeasureError(
-                f"no falling zero of the {switch} switch current within half a period of the release at {release * 1e9:.3f} ns"
-            )
-    matched = np.array(matched)
-    shared = np.flatnonzero(np.diff(matched) == 0)
-    if shared.size:
-        raise MeasureError(
-            f"double release of the {switch} switch around the current zero at {zeros[matched[shared[0]]] * 1e9:.3f} ns"
-        )
-    return in_window - zeros[matched]
+    # Time each release from the zero that ends its own conduction lobe, so that neither the turn-on edge nor
+    # a gate feedthrough glitch near the release is taken for the zero.
+    delays, lobes = [], []
+    for release in nearby:
+        zero = current_zero(t, current, release, half, switch)
+        lobes.append((zero, switch_off(t, gate, vout, release, half), release))
+        if release >= start:
+            delays.append(release - zero)
+    return np.array(delays), lobes
 
 
 def measure(wave, load_ohm=1000.0):
@@ -239,20 +224,30 @@ def measure(wave, load_ohm=1000.0):
     if not input_power > 0:
         raise MeasureError(f"input power is {input_power:.6g} W, not positive")
 
-    # Integrate forward and reverse charge
-    forward, reverse = coil_charges(t, vd, vout, icoil, start, end)
-    if not forward > 0:
-        raise MeasureError(f"forward charge is {forward:.6g} C, not positive")
-
-    # Count gate edges and time the releases
+    # Time the releases and count gate edges
     # The window is taken half-open, so an edge that repeats on its boundary is counted once.
+    # While Vd is positive only the P switch can conduct, while it is negative only the N switch.
+    iswitch = wave["iswitch"]
     edges = 0
-    delays = {}
-    for switch, gate, current in (("p", wave["gate_p"], icoil), ("n", wave["gate_n"], -icoil)):
+    delays, lobes = {}, []
+    for switch, gate, conducting in (("p", wave["gate_p"], vd > 0), ("n", wave["gate_n"], vd < 0)):
         found = crossings(t, gate - 0.5 * vout, 0)
         edges += int(np.count_nonzero((found >= start) & (found < end)))
-        delays[switch] = release_delays(t, gate, vout, current, start, end, period, switch) * 1e9
+        current = np.where(conducting, iswitch, 0.0)
+        release_delays, switch_lobes = release_timing(t, gate, vout, current, start, end, period, switch)
+        delays[switch] = release_delays * 1e9
+        lobes += [(current, lobe) for lobe in switch_lobes]
     every_delay = np.concatenate((delays["p"], delays["n"]))
+
+    # Integrate reverse charge over each lobe from the current zero to the gate's rise past GATE_OFF
+    reverse = sum(reverse_charge(t, current, zero, off) for current, (zero, off, release) in lobes
+                  if start <= release < end)
+
+    # Take forward charge as the net switch charge plus what flowed back, so that gate feedthrough cancels
+    within = sum(reverse_charge(t, current, max(zero, start), min(off, end)) for current, (zero, off, _) in lobes)
+    forward = window_mean(t, iswitch, start, end) * (end - start) + within
+    if not forward > 0:
+        raise MeasureError(f"forward charge is {forward:.6g} C, not positive")
 
     return {
         "vpeak_v": vpeak,

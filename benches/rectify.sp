@@ -20,13 +20,14 @@ let vin_p = v(INP)
 let vin_n = v(INN)
 let vout = v(VOUT)
 let icoil = i(Vcoil)
+let iswitch = i(Vsense_out)
 let gate_p = v(xdut.xcore.gate_p)
 let gate_n = v(xdut.xcore.gate_n)
 let issa = i(Vsense_vssa)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata rectify.dat vin_p vin_n vout icoil gate_p gate_n issa
+wrdata rectify.dat vin_p vin_n vout icoil iswitch gate_p gate_n issa
 echo "rectify: wrote rectify.dat"
 .endc
 

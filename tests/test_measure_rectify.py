@@ -48,7 +48,7 @@ def pulses(t, intervals, ramp):
 
 
 def rectifier_wave(shape="square", amplitude=1.9, vout=1.8, periods=7, delay_p=0.0, delay_n=0.0,
-                   skip_p=None, double_p=None, current_lead=0.0, issa=None, seed=1):
+                   skip_p=None, double_p=None, current_lead=0.0, flip_lag=0.0, issa=None, seed=1):
     """Idealized rectifier waveforms, with the releases timed from current zeros at OFFSET + k T / 2."""
     t = time_grid(periods, seed)
     icoil = CURRENT * np.sin(OMEGA * (t - OFFSET + current_lead))
@@ -70,18 +70,23 @@ def rectifier_wave(shape="square", amplitude=1.9, vout=1.8, periods=7, delay_p=0
         index = double_p + 1
         on, off = on_p[index]
         on_p[index:index + 1] = [(on, off - 10e-9), (off - 8e-9, off)]
-    gate_p = vout * (1 - pulses(t, on_p, GATE_RAMP))
-    gate_n = vout * (1 - pulses(t, on_n, GATE_RAMP))
+    conduct_p = pulses(t, on_p, GATE_RAMP)
+    conduct_n = pulses(t, on_n, GATE_RAMP)
+    gate_p = vout * (1 - conduct_p)
+    gate_n = vout * (1 - conduct_n)
 
-    # Shape Vd, flipping at the later of release and current zero
+    # Shape Vd, flipping at the later of release and current zero, or later where the input node holds it
     if shape == "sine":
         vd = amplitude * np.sin(OMEGA * (t - OFFSET))
     else:
         positive = [
-            (max(release, zero) + 0.5 * VD_RAMP, max(late, fall) + 0.5 * VD_RAMP)
+            (max(release, zero) + 0.5 * VD_RAMP + flip_lag, max(late, fall) + 0.5 * VD_RAMP + flip_lag)
             for release, zero, late, fall in zip(release_n, rising_zero, release_p, falling_zero)
         ]
         vd = amplitude * (2 * pulses(t, positive, VD_RAMP) - 1)
+
+    # Pass the coil current through the switch of the upper input while it is on; the rest charges the input node
+    iswitch = np.where(vd > 0, icoil * conduct_p, -icoil * conduct_n)
 
     return {
         "time": t,
@@ -89,6 +94,7 @@ def rectifier_wave(shape="square", amplitude=1.9, vout=1.8, periods=7, delay_p=0
         "vin_n": np.maximum(-vd, 0.0),
         "vout": np.full_like(t, vout),
         "icoil": icoil,
+        "iswitch": iswitch,
         "gate_p": gate_p,
         "gate_n": gate_n,
         "issa": np.full_like(t, 40e-6) if issa is None else issa(t),
@@ -169,20 +175,26 @@ def test_vpeak_and_vout_ratio_on_sine():
 # Reverse charge
 def test_gate_feedthrough_on_vout_pin_is_ignored(tmp_path):
     wave = rectifier_wave()
+    spiked = dict(wave, iswitch=wave["iswitch"].copy())
     spike = 1.7e-12
     width = 50e-12
-    wave["ivout"] = np.zeros_like(wave["time"])
     for edge in wave["switching_times"]:
         for centre, sign in ((edge, 1.0), (edge + 0.3e-9, -1.0)):
             shape = np.exp(-0.5 * ((wave["time"] - centre) / width) ** 2) / (width * math.sqrt(2 * math.pi))
-            wave["ivout"] += sign * spike * shape
-    shuffled = ["issa", "gate_n", "ivout", "vout", "time", "icoil", "vin_n", "gate_p", "vin_p"]
+            spiked["iswitch"] += sign * spike * shape
+    shuffled = ["issa", "gate_n", "iswitch", "vout", "time", "icoil", "vin_n", "gate_p", "vin_p"]
     plain_result, plain = run_measure(write_wave(tmp_path / "plain.dat", wave))
-    spiked_result, spiked = run_measure(write_wave(tmp_path / "spiked.dat", wave, shuffled))
+    spiked_result, spiked = run_measure(write_wave(tmp_path / "spiked.dat", spiked, shuffled))
     assert plain_result.returncode == 0, plain_result.stderr
     assert spiked_result.returncode == 0, spiked_result.stderr
+    # The spike on each release holds the current above zero for a few tens of picoseconds longer
+    timing = ("turnoff_delay_ns", "turnoff_delay_p_ns", "turnoff_delay_n_ns", "release_min_ns", "release_max_ns")
+    for name in timing:
+        assert spiked.pop(name) == pytest.approx(plain.pop(name), abs=0.1)
+    assert spiked.pop("forward_charge_pc") == pytest.approx(plain.pop("forward_charge_pc"), rel=1e-4)
+    assert spiked.pop("reverse_charge_pct") < 0.05
+    assert plain.pop("reverse_charge_pct") < 0.05
     assert spiked == plain
-    assert 0.0 <= spiked["reverse_charge_pct"] < 0.05
 
 
 def test_late_release_reverse_charge():
@@ -191,14 +203,44 @@ def test_late_release_reverse_charge():
     per_release_pc = figures["reverse_charge_pct"] / 100 * figures["forward_charge_pc"] / 2
     slope = OMEGA * CURRENT
     assert per_release_pc == pytest.approx(0.5 * slope * late**2 * 1e12, rel=0.1)
-    forward_pc = 2 * CURRENT / OMEGA * (1 + math.cos(OMEGA * late)) * 1e12
+
+    # Count forward charge from the turn-on, which follows the other switch's release by TURN_ON
+    forward_pc = 2 * CURRENT / OMEGA * (1 + math.cos(OMEGA * (late + TURN_ON))) * 1e12
     assert figures["forward_charge_pc"] == pytest.approx(forward_pc, rel=0.01)
 
 
-def test_reverse_current_outside_conduction_is_ignored():
-    figures = measure_wave(rectifier_wave(shape="sine", amplitude=2.0, vout=1.7, current_lead=5e-9))
+def test_early_release_on_capacitive_input_reads_no_reverse_charge():
+    wave = rectifier_wave(delay_p=-1e-9, delay_n=-1e-9, flip_lag=2e-9)
+    figures = measure_wave(wave)
     assert figures["reverse_charge_pct"] == 0.0
+    assert figures["release_max_ns"] < 0.0
+
+    # The coil current alone would show reverse charge while the input node holds Vd
+    vd = wave["vin_p"] - wave["vin_n"]
+    assert np.any((vd > 0) & (wave["icoil"] < -0.1 * CURRENT))
+
+
+def test_leading_coil_current_is_a_late_release():
+    lead = 5e-9
+    figures = measure_wave(rectifier_wave(current_lead=lead))
     assert figures["turnoff_delay_ns"] == pytest.approx(5.0, abs=0.05)
+    assert figures["gate_edges"] == 20
+    per_release_pc = figures["reverse_charge_pct"] / 100 * figures["forward_charge_pc"] / 2
+    assert per_release_pc == pytest.approx(CURRENT / OMEGA * (1 - math.cos(OMEGA * lead)) * 1e12, rel=0.05)
+
+
+def test_feedthrough_glitch_before_release_keeps_the_zero():
+    late = 3e-9
+    wave = rectifier_wave(delay_p=late, delay_n=late)
+    t = wave["time"]
+
+    # Lift the reverse current above zero just before each release, as a fast gate edge can
+    for k in range(-1, 8):
+        for release in (OFFSET + (k + 0.5) * PERIOD + late, OFFSET + k * PERIOD + late):
+            wave["iswitch"] += 2.5e-3 * np.exp(-(((t - release + 0.4e-9) / 0.1e-9) ** 2))
+    figures = measure_wave(wave)
+    assert figures["turnoff_delay_p_ns"] == pytest.approx(3.0, abs=0.05)
+    assert figures["turnoff_delay_n_ns"] == pytest.approx(3.0, abs=0.05)
 
 
 # Turn-off delay
@@ -207,30 +249,31 @@ def test_turnoff_delay_both_orders(tmp_path, delay_p, delay_n):
     path = write_wave(tmp_path / "rectify.dat", rectifier_wave(delay_p=delay_p, delay_n=delay_n))
     result, figures = run_measure(path)
     assert result.returncode == 0, result.stderr
+
+    # An early release cuts the switch current off, so it reads as half the gate edge before the zero
+    early = -0.5 * GATE_RAMP * 1e9
     assert figures["turnoff_delay_ns"] == pytest.approx(2.0, abs=0.05)
-    assert figures["turnoff_delay_p_ns"] == pytest.approx(delay_p * 1e9, abs=0.05)
-    assert figures["turnoff_delay_n_ns"] == pytest.approx(delay_n * 1e9, abs=0.05)
-    assert figures["release_min_ns"] == pytest.approx(-1.0, abs=0.05)
+    assert figures["turnoff_delay_p_ns"] == pytest.approx(max(delay_p * 1e9, early), abs=0.02)
+    assert figures["turnoff_delay_n_ns"] == pytest.approx(max(delay_n * 1e9, early), abs=0.02)
+    assert figures["release_min_ns"] == pytest.approx(early, abs=0.02)
     assert figures["release_max_ns"] == pytest.approx(2.0, abs=0.05)
     assert figures["gate_edges"] == 20
 
 
 def test_early_release_keeps_its_sign():
     figures = measure_wave(rectifier_wave(delay_p=-1e-9, delay_n=-1e-9))
-    assert figures["turnoff_delay_ns"] == pytest.approx(-1.0, abs=0.05)
-    assert figures["release_max_ns"] == pytest.approx(-1.0, abs=0.05)
+    assert figures["turnoff_delay_ns"] == pytest.approx(-0.5 * GATE_RAMP * 1e9, abs=0.02)
+    assert figures["release_max_ns"] < 0.0
 
 
 def test_late_release_ignores_later_recrossing():
-    wave = rectifier_wave(delay_p=6e-9, delay_n=6e-9)
+    wave = rectifier_wave(delay_p=6e-9, delay_n=6e-9, flip_lag=1.5e-9)
     t = wave["time"]
 
-    # Swing the coil current back across zero 3 ns after each release, as the input transition does
+    # Swing the switch current back across zero after each release, as the input transition can
     for k in range(-1, 8):
-        release_p = OFFSET + (k + 0.5) * PERIOD + 6e-9
-        release_n = OFFSET + k * PERIOD + 6e-9
-        wave["icoil"] += 1.8e-3 * np.exp(-(((t - release_p - 2e-9) / 0.7e-9) ** 2))
-        wave["icoil"] -= 1.8e-3 * np.exp(-(((t - release_n - 2e-9) / 0.7e-9) ** 2))
+        for release in (OFFSET + (k + 0.5) * PERIOD + 6e-9, OFFSET + k * PERIOD + 6e-9):
+            wave["iswitch"] += 1.8e-3 * np.exp(-(((t - release - 0.7e-9) / 0.2e-9) ** 2))
     figures = measure_wave(wave)
     assert figures["turnoff_delay_p_ns"] == pytest.approx(6.0, abs=0.05)
     assert figures["turnoff_delay_n_ns"] == pytest.approx(6.0, abs=0.05)
@@ -274,10 +317,10 @@ def test_reversed_power_fails():
         measure_wave(wave)
 
 
-def test_empty_conduction_mask_fails():
-    wave = rectifier_wave(vout=1.8)
-    wave["vout"] = np.full_like(wave["time"], 2.5)
-    with pytest.raises(measure_rectify.MeasureError, match="forward charge"):
+def test_switch_without_current_fails():
+    wave = rectifier_wave()
+    wave["iswitch"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure_rectify.MeasureError, match="no forward current"):
         measure_wave(wave)
 
 
