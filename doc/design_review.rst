@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked
 concrete cases by hand. A second reading of the corrected plan added five more cases (S1 to S5).
-Each finding is listed with its failing case, severity, the fix, and the run or test that covers it.
-Where the cover is still open, the row says so and the item stands in ``signoff/pending``.
+The first whole circuit was then read as netlists and waveforms (F1 to F8), and the gate guard that
+answers F2 was reviewed by hand calculation before it was built (G1 to G6). Each finding is listed
+with its failing case, severity, the fix, and the run or test that covers it. Where the cover is
+still open, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -59,10 +61,12 @@ Where the cover is still open, the row says so and the item stands in ``signoff/
    * - R7
      - The VOUT pin carries gate feedthrough that reads as 2% reverse charge.
      - medium
-     - Forward and reverse charge are taken from the coil current while abs(Vd) is at least
-       0.9 VOUT.
-     - ``tests/test_measure_rectify.py`` (1.7 pC spikes read 0%, a 3 ns late release reads
-       0.5 dI/dt td^2 within 10%).
+     - First fixed by taking the charges from the coil current, which F1 showed wrong. Reverse
+       charge is now the negative switch current from the zero that ends each conduction lobe until
+       the gate passes 90 % of VOUT, and forward charge is the net switch charge plus that, so
+       feedthrough at the edges cancels.
+     - ``tests/test_measure_rectify.py`` (1.7 pC spikes read below 0.05 %, a 3 ns late release
+       reads 0.5 dI/dt td^2 within 10 %).
    * - R8
      - The bias budget assumed a large overdrive that does not exist.
      - medium
@@ -112,3 +116,13 @@ Where the cover is still open, the row says so and the item stands in ``signoff/
      - The auxiliary divider is fed from STATE (high while on) into the tap, so it lifts the tap
        while the switch conducts. The DC sweep shows the turn-on trip above the release trip.
      - ``make trip`` (hysteresis_mv positive at every supply).
+   * - F1
+     - The coil current also charges the 15 pF edge capacitance, so it crosses zero 0.45 ns before
+       the switch current, and after a release it discharges that capacitance without passing a
+       switch. The first cut printed 1.48 ns and 4.53 % reverse charge at tt, 2.0 V peak.
+     - high
+     - A 0 V source between the core's VOUT pin and the load gives the switch current, from which
+       the turn-off delay and both charges are taken. At tt, 2.0 V peak (schematic, ``make
+       rectify``): 1.05 ns and 0.45 %.
+     - ``tests/test_measure_rectify.py`` (an early release on a capacitive input reads 0 %, a known
+       late release reads 0.5 x slope x t^2, feedthrough, both orders, garbled input).

@@ -120,13 +120,21 @@ secant steps from 0.87 Vpeak, each pass starting the output where the last one e
 | `benches/trip.sp` | DC trip points of the comparator over VDD 1.35 to 2.4 V (see `doc/trip_point.rst`) |
 | `benches/release.sp` | the comparator's release after an input edge and a ramp, and the tap's residue of the edge |
 
-The definitions of the rectify figures are those of the specification: Vpeak is the mean of the
-largest abs(Vd) per half period, PCE is mean(VOUT^2/RL) over mean(Vd x Icoil), forward and reverse
-charge come from the coil current while abs(Vd) >= 0.9 VOUT, and the turn-off delay runs from the last
-falling zero of a switch's current before its release to its gate at mid-rail. rise_us is the time
-the output spends below 90 % of the precharged run's settled output during the 12 us cold start, so
-an output that never gets there reads 12 us. The measurement refuses a window in which the output
-moves by more than 0.5 %, and a half period with two releases of one switch.
+The definitions of the rectify figures are those of the specification. Vpeak is the mean of the
+largest abs(Vd) per half period, and PCE is mean(VOUT^2/RL) over mean(Vd x Icoil). The turn-off delay
+and the forward and reverse charge come from the switch current, that is the current of the core's
+VOUT pin, read by a 0 V source between that pin and the load. The P switch is the one that can
+conduct while Vd is positive, the N switch while it is negative. Each release (the gate rising
+through mid-rail) is timed from the zero that ends its own conduction lobe, found after the middle of
+the lobe's forward charge, so that an edge spike is never taken for the zero. An early release cuts
+the current off, so it reads only slightly negative, and the release_early row catches it. Reverse
+charge is the negative switch current from that zero until the gate passes 90 % of VOUT. Forward
+charge is the net switch charge plus the reverse charge, so the feedthrough of each gate edge
+cancels. Current that flows back at a turn-on lowers the forward charge rather than counting as
+reverse charge. rise_us is the time the output spends below 90 % of the precharged run's settled
+output during the 12 us cold start, so an output that never gets there reads 12 us. The measurement
+refuses a window in which the output moves by more than 0.5 %, and a half period with two releases
+of one switch.
 
 ## Sizing
 
