@@ -22,8 +22,4 @@ Xspeedup IN tap cap_cmim w=24u l=24u
 * about 45 uA at the trip while its switch conducts
 Xinv_p OUT tap VDD VDD sg13_hv_pmos w=18.4u l=0.5u ng=2
 Xinv_n OUT tap VSSA VSUB sg13_hv_nmos w=4u l=0.5u ng=1
-
-* estimated wire loads
-Cwire_tap tap VSUB 10f
-Cwire_out OUT VSUB 5f
 .ends floe_comparator

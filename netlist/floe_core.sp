@@ -17,11 +17,4 @@ Xcompare_n INN VDD VSSA VSSP state_n compare_n floe_comparator
 Xdrive_n compare_n VDD VSSP gate_n state_n floe_driver
 Xwell_n INN VOUT well_n floe_bodybias
 Xswitch_n INN VOUT gate_n well_n floe_pswitch
-
-* estimated wire loads
-Cwire_gate_p gate_p VSSP 50f
-Cwire_gate_n gate_n VSSP 50f
-Cwire_inp INP VSSP 100f
-Cwire_inn INN VSSP 100f
-Cwire_vout VOUT VSSP 200f
 .ends floe_core

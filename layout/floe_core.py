@@ -1,0 +1,585 @@
+# floe_core layout
+import json
+import math
+import os
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build", "layout")
+
+ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+METAL = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
+VIA = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
+M1, M2, M3, M4, M5, TM1 = range(6)
+
+# rhigh strips split from each divider leg
+MAIN_SPLIT = 2
+STRIP_GAP = 1.2
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def via_array(cell, layer, x0, y0, x1, y1, size, space, inset):
+    x0, y0, x1, y1 = x0 + inset, y0 + inset, x1 - inset, y1 - inset
+    columns = max(1, int((x1 - x0 - size) / (size + space)) + 1)
+    rows = max(1, int((y1 - y0 - size) / (size + space)) + 1)
+    x_start = snap((x0 + x1 - columns * size - (columns - 1) * space) / 2)
+    y_start = snap((y0 + y1 - rows * size - (rows - 1) * space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = x_start + column * (size + space)
+            y = y_start + row * (size + space)
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+def vias(cell, x0, y0, x1, y1, bottom, top):
+    """Metal on every level from bottom to top over the box, vias between."""
+    for level in range(bottom, top + 1):
+        rect(cell, METAL[level], x0, y0, x1, y1)
+    for level in range(bottom, top):
+        if level == M5:
+            via_array(cell, VIA[level], x0, y0, x1, y1, 0.42, 0.42, 0.42)
+        else:
+            via_array(cell, VIA[level], x0, y0, x1, y1, 0.19, 0.29, 0.06)
+
+
+def polygons_on(cell, layer):
+    return [p for p in cell.polygons if (p.layer, p.datatype) == layer]
+
+
+class Kit:
+    """Kit device cells drawn by the PCells of SG13_dev."""
+
+    def __init__(self):
+        self.requests = {}
+        self.cells = {}
+
+    def mos(self, kind, w_um, l_um, ng):
+        name = f"{kind}_w{w_um:g}_l{l_um:g}_ng{ng}".replace(".", "p")
+        pcell = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV"}[kind]
+        self.requests[name] = {"pcell": pcell, "values": {"w": f"{w_um:g}u", "l": f"{l_um:g}u", "ng": str(ng)}}
+        return name
+
+    def rhigh(self, w_um, l_um):
+        name = f"rhigh_w{w_um:g}_l{l_um:g}".replace(".", "p")
+        self.requests[name] = {"pcell": "rhigh", "values": {"w": f"{w_um:g}u", "l": f"{l_um:g}u"}}
+        return name
+
+    def cmim(self, w_um, l_um):
+        name = f"cmim_w{w_um:g}_l{l_um:g}".replace(".", "p")
+        self.requests[name] = {"pcell": "cmim", "values": {"w": f"{w_um:g}u", "l": f"{l_um:g}u"}}
+        return name
+
+    def build(self):
+        os.makedirs(BUILD, exist_ok=True)
+        requests_path = os.path.join(BUILD, "kit_cells.json")
+        gds_path = os.path.join(BUILD, "kit_cells.gds")
+        with open(requests_path, "w") as handle:
+            json.dump(self.requests, handle, indent=1)
+        env = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
+        python = os.environ.get("PYTHON_EXE", "python3")
+        subprocess.run([python, os.path.join(ROOT, "layout", "kit_cells.py"), requests_path, gds_path],
+                       check=True, env=env)
+        self.cells = {cell.name: cell for cell in gdstk.read_gds(gds_path).cells}
+        print(f"read {len(self.cells)} kit cells from {os.path.relpath(gds_path, ROOT)}", flush=True)
+
+
+class Mos:
+    """A placed multi-finger MOS with its gate bars and source/drain straps on Metal2."""
+
+    def __init__(self, cell, kit, name, x, y, gates=("top",), even_band="upper"):
+        device = kit.cells[name]
+        cell.add(gdstk.Reference(device, (x, y)))
+        (ax0, ay0), (ax1, ay1) = gdstk.Cell("bbox").add(*polygons_on(device, ACTIV)).bounding_box()
+        self.x0, self.x1, self.y0, self.y1 = x + ax0, x + ax1, y + ay0, y + ay1
+        h = ay1 - ay0
+        stripes = sorted(x + (p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2
+                         for p in polygons_on(device, METAL[M1]) if p.bounding_box()[1][1] - p.bounding_box()[0][1] >= h - 1e-3)
+        fingers = sorted((x + p.bounding_box()[0][0], x + p.bounding_box()[1][0]) for p in polygons_on(device, GATPOLY))
+
+        # source/drain straps
+        upper = (snap(self.y0 + h / 2 + 0.15), snap(self.y1 - 0.06))
+        lower = (snap(self.y0 + 0.06), snap(self.y0 + h / 2 - 0.15))
+        bands = {"even": upper if even_band == "upper" else lower, "odd": lower if even_band == "upper" else upper}
+        self.band = {}
+        for parity, group in (("even", stripes[0::2]), ("odd", stripes[1::2])):
+            yb0, yb1 = bands[parity]
+            for xc in group:
+                rect(cell, METAL[M1], xc - 0.135, yb0, xc + 0.135, yb1)
+                via_array(cell, VIA[M1], xc - 0.135, yb0, xc + 0.135, yb1, 0.19, 0.29, 0.06)
+            box = [group[0] - 0.25, yb0, group[-1] + 0.25, yb1]
+            rect(cell, METAL[M2], *box)
+            self.band[parity] = box
+
+        # gate bars at one or both ends, poly to Metal2
+        self.gate = {}
+        centres = [(a + b) / 2 for a, b in fingers]
+        grow = {"top": 0.0, "bottom": 0.0}
+        for end in gates:
+            sign, edge = (1, self.y1) if end == "top" else (-1, self.y0)
+
+            def span(near, far):
+                return sorted((edge + sign * near, edge + sign * far))
+
+            rect(cell, GATPOLY, fingers[0][0], span(0.10, 0.64)[0], fingers[-1][1], span(0.10, 0.64)[1])
+            for xc in centres:
+                rect(cell, CONT, xc - 0.08, span(0.33, 0.49)[0], xc + 0.08, span(0.33, 0.49)[1])
+                rect(cell, VIA[M1], xc - 0.095, span(0.315, 0.505)[0], xc + 0.095, span(0.315, 0.505)[1])
+            rect(cell, METAL[M1], centres[0] - 0.2, span(0.27, 0.55)[0], centres[-1] + 0.2, span(0.27, 0.55)[1])
+            box = [centres[0] - 0.25, span(0.26, 0.56)[0], centres[-1] + 0.25, span(0.26, 0.56)[1]]
+            rect(cell, METAL[M2], *box)
+            self.gate[end] = box
+            grow[end] = 0.64
+
+        rect(cell, TGO, self.x0 - 0.62, self.y0 - 0.62 - grow["bottom"], self.x1 + 0.62, self.y1 + 0.62 + grow["top"])
+        self.bottom = self.y0 - grow["bottom"]
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def centre(self):
+        return (self.x0 + self.x1) / 2
+
+
+def extend(cell, box, x):
+    """Stretch a Metal2 strap sideways to reach x."""
+    rect(cell, METAL[M2], min(box[0], x), box[1], max(box[2], x), box[3])
+
+
+def drop(cell, x, y_from, y_to, width=0.5):
+    """A Metal3 vertical from one Metal2 strap to another, with a via at each end."""
+    rect(cell, METAL[M3], x - width / 2, min(y_from, y_to) - 0.25, x + width / 2, max(y_from, y_to) + 0.25)
+    for y in (y_from, y_to):
+        via_array(cell, VIA[M2], x - width / 2, y - 0.25, x + width / 2, y + 0.25, 0.19, 0.29, 0.06)
+
+
+def mid(box):
+    return (box[1] + box[3]) / 2
+
+
+def tap_strip(cell, x0, x1, y, substrate, stack_x=(), top=M4):
+    """A tap 1 um tall from x0 to x1 at y, stacked up to top at each x of stack_x."""
+    rect(cell, ACTIV, x0, y + 0.2, x1, y + 0.8)
+    rect(cell, METAL[M1], x0, y + 0.1, x1, y + 0.9)
+    if substrate:
+        rect(cell, PSD, x0 - 0.18, y + 0.02, x1 + 0.18, y + 0.98)
+    count = int((x1 - x0 - 0.3) / 0.36)
+    start = snap((x0 + x1 - count * 0.36 + 0.2) / 2)
+    for index in range(count):
+        rect(cell, CONT, start + index * 0.36, y + 0.42, start + index * 0.36 + 0.16, y + 0.58)
+    for xc in stack_x:
+        vias(cell, xc - 0.4, y + 0.1, xc + 0.4, y + 0.9, M1, top)
+
+
+def spread(x0, x1, keep_out, every=6.0):
+    """Stack positions along a tap, clear of the Metal3 that crosses it."""
+    count = max(1, int((x1 - x0) / every))
+    positions = [x0 + (index + 0.5) * (x1 - x0) / count for index in range(count)]
+    return [x for x in positions if all(abs(x - k) > 1.6 for k in keep_out)]
+
+
+def sizes():
+    data = json.load(open(os.path.join(ROOT, "design", "sizes.json")))
+    devices = {}
+    for device in data["devices"]:
+        devices.setdefault(device["block"], {})[device["instance"]] = device
+    return devices
+
+
+def request_cells(kit, devices):
+    for block in ("floe_pswitch", "floe_driver", "floe_bodybias", "floe_comparator"):
+        for device in devices[block].values():
+            if device["type"].startswith("sg13_hv"):
+                kit.mos(device["type"], device["w_um"], device["l_um"], device["ng"])
+            elif device["type"] == "cap_cmim":
+                kit.cmim(device["w_um"], device["l_um"])
+    for leg in divider_legs(devices).values():
+        kit.rhigh(leg["w"], leg["segment"])
+
+
+def divider_legs(devices):
+    comparator = devices["floe_comparator"]
+    top, bottom, aux = comparator["Xmain_top"], comparator["Xmain_bottom"], comparator["Xaux"]
+    # aux strips about as long as the top leg, an even count so both ends of the leg are on the lower side
+    aux_split = 2 * max(1, round(aux["l_um"] / (2 * top["l_um"])))
+    legs = {
+        "top": {"w": top["w_um"], "count": MAIN_SPLIT, "length": top["l_um"]},
+        "bottom": {"w": bottom["w_um"], "count": MAIN_SPLIT, "length": bottom["l_um"]},
+        "aux": {"w": aux["w_um"], "count": aux_split, "length": aux["l_um"]},
+    }
+    for leg in legs.values():
+        leg["segment"] = snap(leg["length"] / leg["count"])
+    legs["dummy"] = {"w": top["w_um"], "count": 2, "segment": legs["top"]["segment"]}
+    return legs
+
+
+# blocks of one half, x from the outer edge (0) towards the centre line
+
+def placed(kit, device):
+    return kit.mos(device["type"], device["w_um"], device["l_um"], device["ng"])
+
+
+def device_width(kit, name):
+    (x0, _), (x1, _) = gdstk.Cell("bbox").add(*polygons_on(kit.cells[name], ACTIV)).bounding_box()
+    return x1 - x0
+
+
+def band_x(box):
+    return (box[0] + box[2]) / 2
+
+
+def pswitch_block(cell, kit, devices, x, y):
+    # drain (VOUT) strap below, source (IN) strap above, gate bars at both ends
+    switch = Mos(cell, kit, placed(kit, devices["floe_pswitch"]["Xswitch"]), x, y,
+                 gates=("top", "bottom"), even_band="lower")
+
+    # join both gate bars at both ends of the fingers
+    for side in (switch.x0 - 1.0, switch.x1 + 1.0):
+        for end in ("top", "bottom"):
+            extend(cell, switch.gate[end], side - 0.3)
+            extend(cell, switch.gate[end], side + 0.3)
+        drop(cell, side, mid(switch.gate["bottom"]), mid(switch.gate["top"]))
+    return switch
+
+
+def bodybias_block(cell, kit, devices, switch, y):
+    pair = devices["floe_bodybias"]
+    name_out, name_in = placed(kit, pair["Xwell_from_out"]), placed(kit, pair["Xwell_from_in"])
+    outer = Mos(cell, kit, name_out, switch.x0 - 2.5 - device_width(kit, name_out), y, gates=("top",))
+    inner = Mos(cell, kit, name_in, outer.x0 - 2.5 - device_width(kit, name_in), y, gates=("bottom",))
+
+    # well: both upper straps
+    extend(cell, inner.band["even"], outer.band["even"][0])
+
+    # VOUT: switch drain, from_out source, from_in gate
+    extend(cell, outer.band["odd"], switch.band["even"][0])
+    extend(cell, inner.gate["bottom"], band_x(outer.band["odd"]) + 0.3)
+    drop(cell, band_x(outer.band["odd"]), mid(inner.gate["bottom"]), mid(outer.band["odd"]))
+
+    # IN: switch source, from_out gate, from_in source
+    extend(cell, outer.gate["top"], switch.band["odd"][0] + 0.5)
+    extend(cell, outer.gate["top"], inner.x0 - 0.1)
+    drop(cell, band_x(inner.band["odd"]), mid(inner.band["odd"]), mid(outer.gate["top"]))
+    return inner, outer
+
+
+def driver_stages(devices):
+    """The comparator inverter, then the driver's stages, as (pMOS, nMOS) pairs."""
+    driver = devices["floe_driver"]
+    comparator = devices["floe_comparator"]
+    stages = [(comparator["Xinv_p"], comparator["Xinv_n"])]
+    index = 1
+    while f"Xstage{index}_p" in driver:
+        stages.append((driver[f"Xstage{index}_p"], driver[f"Xstage{index}_n"]))
+        index += 1
+    return stages
+
+
+def source_drop(cell, band, bus_y, width):
+    xc = band_x(band)
+    rect(cell, METAL[M3], xc - width / 2, min(band[1], bus_y - 0.3), xc + width / 2, max(band[3], bus_y + 0.3))
+    via_array(cell, VIA[M2], xc - width / 2, band[1], xc + width / 2, band[3], 0.19, 0.29, 0.06)
+    via_array(cell, VIA[M3], xc - width / 2, bus_y - 0.3, xc + width / 2, bus_y + 0.3, 0.19, 0.29, 0.06)
+    return xc
+
+
+def driver_block(cell, kit, devices, x, p_top, n_bottom, buses):
+    """Inverter and driver stages side by side, pMOS row below the nMOS row, each output on a Metal3 column."""
+    stages = []
+    previous = None
+    for p_device, n_device in driver_stages(devices):
+        p_h = p_device["w_um"] / p_device["ng"]
+        p = Mos(cell, kit, placed(kit, p_device), x, p_top - p_h, gates=("top",), even_band="lower")
+        n = Mos(cell, kit, placed(kit, n_device), x, n_bottom, gates=("bottom",), even_band="upper")
+        column = snap(max(p.x1, n.x1) + 1.0)
+
+        # output: both drains on the column
+        extend(cell, p.band["odd"], column + 0.3)
+        extend(cell, n.band["odd"], column + 0.3)
+        drop(cell, column, mid(p.band["odd"]), mid(n.band["odd"]))
+
+        # input from the previous column
+        if previous is not None:
+            for gate in (p.gate["top"], n.gate["bottom"]):
+                extend(cell, gate, previous - 0.3)
+                drop(cell, previous, mid(gate), mid(gate))
+
+        # sources: pMOS to VDD below, nMOS to VSSP above (the inverter's to VSSA)
+        width = min(1.0, max(0.5, p.width / 3))
+        p_drop = source_drop(cell, p.band["even"], buses["VDD"], width)
+        n_drop = source_drop(cell, n.band["even"], buses["VSSA" if previous is None else "VSSP"], width)
+        stages.append({"p": p, "n": n, "column": column, "drops": (p_drop, n_drop)})
+        previous = column
+        x = column + 1.5
+    return stages
+def divider_block(cell, kit, devices, x, y, columns):
+    """Interdigitated rhigh strips of the main and auxiliary legs, dummies at both ends.
+
+    columns maps external nets to the x of their Metal3 column; returns each lower net's track y and strip x."""
+    legs = divider_legs(devices)
+    half = legs["aux"]["count"] // 4
+    aux = [("aux", index) for index in range(legs["aux"]["count"])]
+    order = ([("dummy", 0)] + aux[:half] + [("top", 0), ("bottom", 0)] + aux[half:-half]
+             + [("bottom", 1), ("top", 1)] + aux[-half:] + [("dummy", 1)])
+
+    # place the strips
+    heads = {}
+    strip_x = x
+    for leg, index in order:
+        spec = legs[leg]
+        name = kit.rhigh(spec["w"], spec["segment"])
+        cell.add(gdstk.Reference(kit.cells[name], (strip_x, y)))
+        heads[(leg, index)] = (strip_x + spec["w"] / 2, y - 0.28, y + spec["segment"] + 0.28)
+        strip_x += spec["w"] + STRIP_GAP
+    x_end = strip_x - STRIP_GAP
+
+    # series chains: each leg enters at the lower end of its first strip
+    entry = {"top": "IN", "bottom": "tap", "aux": "STATE"}
+    leave = {"top": "tap", "bottom": "VSSA", "aux": "tap"}
+    nets = {"lower": {}, "upper": {}}
+    for leg in ("top", "bottom", "aux"):
+        strips = [key for key in order if key[0] == leg]
+        nets["lower"].setdefault(entry[leg], []).append(heads[strips[0]][0])
+        for number, (first, second) in enumerate(zip(strips, strips[1:])):
+            side = "upper" if number % 2 == 0 else "lower"
+            nets[side][f"{leg}{number}"] = [heads[first][0], heads[second][0]]
+        nets["lower"].setdefault(leave[leg], []).append(heads[strips[-1]][0])
+
+    # tracks, packed greedily
+    top_of = max(head[2] for head in heads.values())
+    tracks = {}
+    for side, sign, edge in (("lower", -1, y - 0.28), ("upper", 1, top_of)):
+        levels = []
+        for net, xs in sorted(nets[side].items(), key=lambda item: min(item[1] + [columns.get(item[0], 1e9)])):
+            span = xs + ([columns[net]] if side == "lower" and net in columns else [])
+            lo, hi = min(span) - 0.25, max(span) + 0.25
+            level = next((i for i, end in enumerate(levels) if end < lo - 0.6), None)
+            if level is None:
+                levels.append(hi)
+                level = len(levels) - 1
+            else:
+                levels[level] = hi
+            track_y = snap(edge + sign * (1.0 + 0.75 * level))
+            rect(cell, METAL[M2], lo, track_y - 0.15, hi, track_y + 0.15)
+            for xc in xs:
+                head_y = next(h[1] if side == "lower" else h[2] for h in heads.values() if abs(h[0] - xc) < 1e-6)
+                rect(cell, METAL[M1], xc - 0.15, min(head_y, track_y), xc + 0.15, max(head_y, track_y))
+                rect(cell, METAL[M1], xc - 0.15, track_y - 0.2, xc + 0.15, track_y + 0.2)
+                rect(cell, VIA[M1], xc - 0.095, track_y - 0.095, xc + 0.095, track_y + 0.095)
+            tracks[(side, net)] = track_y
+
+    # dummies shorted over their bodies and tied to a substrate tap
+    for key in (("dummy", 0), ("dummy", 1)):
+        xc, y_low, y_high = heads[key]
+        rect(cell, METAL[M1], xc - 0.15, y_low, xc + 0.15, y_high)
+        tap_x = xc - 2.6 if key[1] == 0 else xc + 1.6
+        tap_strip(cell, tap_x, tap_x + 1.0, y + 1.0, substrate=True)
+        rect(cell, METAL[M1], min(tap_x + 0.5, xc), y + 1.35, max(tap_x + 0.5, xc), y + 1.65)
+    lower = {net: (tracks[("lower", net)], xs) for net, xs in nets["lower"].items()}
+    return lower, x_end
+
+
+
+
+def caps_block(cell, kit, devices, x, y, kick_centre):
+    comparator = devices["floe_comparator"]
+    speedup, kick = comparator["Xspeedup"], comparator["Xkick"]
+    cell.add(gdstk.Reference(kit.cells[kit.cmim(speedup["w_um"], speedup["l_um"])], (x, y)))
+    kick_x = x + speedup["w_um"] - kick["w_um"]
+    kick_y = snap(max(y + speedup["l_um"] + 2.0, kick_centre - kick["l_um"] / 2))
+    cell.add(gdstk.Reference(kit.cells[kit.cmim(kick["w_um"], kick["l_um"])], (kick_x, kick_y)))
+
+    # bottom plates (tap) joined on Metal5
+    rect(cell, METAL[M5], kick_x, y + speedup["l_um"], x + speedup["w_um"], kick_y)
+    return {"speedup": (x, y, x + speedup["w_um"], y + speedup["l_um"]),
+            "kick": (kick_x, kick_y, kick_x + kick["w_um"], kick_y + kick["l_um"])}
+
+
+def top_plate(cell, box, x_column, y):
+    """TopMetal1 from a MIM top plate to a Metal3 column, through a Metal5 pad."""
+    vias(cell, x_column - 0.65, y - 0.65, x_column + 0.65, y + 0.65, M3, M5)
+    vias(cell, x_column - 0.82, y - 0.82, x_column + 0.82, y + 0.82, M5, TM1)
+    rect(cell, METAL[TM1], box[2] - 1.0, y - 0.82, x_column, y + 0.82)
+
+
+def column(cell, x, y0, y1, width=0.5):
+    rect(cell, METAL[M3], x - width / 2, min(y0, y1) - 0.3, x + width / 2, max(y0, y1) + 0.3)
+
+
+def land(cell, x, y, level, width=0.5, height=0.3):
+    """A via array from level to level + 1 at (x, y)."""
+    via_array(cell, VIA[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2, 0.19, 0.29, 0.0)
+
+
+def half_block(kit, devices):
+    cell = gdstk.Cell("floe_core_half")
+    switch_device = devices["floe_pswitch"]["Xswitch"]
+    switch_h = switch_device["w_um"] / switch_device["ng"]
+    stages = driver_stages(devices)
+    p_h = max(p["w_um"] / p["ng"] for p, _ in stages)
+    n_h = max(n["w_um"] / n["ng"] for _, n in stages)
+    speedup = devices["floe_comparator"]["Xspeedup"]
+
+    # rows from the bottom: switch, pMOS, nMOS, divider
+    y_switch = 2.0
+    well_tap_y = y_switch + switch_h + 1.0
+    vdd_tap_y = snap(well_tap_y + 1.0 + 0.24 + 1.8 + 0.24)
+    p_top = snap(vdd_tap_y + 1.8 + p_h)
+    n_bottom = snap(p_top + 3.6)
+    vssp_tap_y = snap(n_bottom + n_h + 1.0)
+    buses = {"VDD": vdd_tap_y + 0.5, "VSSP": vssp_tap_y + 0.5, "VSSA": vssp_tap_y + 2.4}
+
+    # Metal3 columns between the capacitors and the rows
+    cap_x = 1.5
+    x_in = snap(cap_x + speedup["w_um"] + 2.4)
+    x_state, x_tap = x_in + 1.4, x_in + 2.8
+    x_rows = x_tap + 2.0
+
+    print("placing the comparator inverter and the driver", flush=True)
+    stages = driver_block(cell, kit, devices, x_rows, p_top, n_bottom, buses)
+    inverter, last = stages[0], stages[-1]
+    rows_x0 = x_rows
+    rows_x1 = last["column"] + 0.6
+
+    print("placing the switch and the body bias", flush=True)
+    switch_width = device_width(kit, placed(kit, switch_device))
+    switch = pswitch_block(cell, kit, devices, snap(last["column"] + 3.0 - switch_width), y_switch)
+    inner, outer = bodybias_block(cell, kit, devices, switch, y_switch)
+    centre = snap(switch.x1 + 2.5)
+
+    # stage 4 drives the switch gate from above
+    drop(cell, last["column"], mid(last["n"].band["odd"]), mid(switch.gate["top"]))
+
+    # switch well: ntap, tied to both upper straps of the body-bias pair
+    well_x = snap(inner.x1 + 1.0)
+    tap_strip(cell, inner.x0 - 0.5, switch.x1, well_tap_y, substrate=False, stack_x=[well_x], top=M3)
+    column(cell, well_x, mid(outer.band["even"]), well_tap_y + 0.5)
+    land(cell, well_x, mid(outer.band["even"]), M2, height=0.5)
+    rect(cell, NWELL, inner.x0 - 1.0, switch.bottom - 1.0, switch.x1 + 0.62, well_tap_y + 1.24)
+
+    # VOUT on Metal2 and Metal4 to the centre line, for the switch's peak current
+    vout_box = switch.band["even"]
+    extend(cell, vout_box, centre)
+    rect(cell, METAL[M4], switch.x0, vout_box[1], centre, vout_box[3])
+    for index in range(8):
+        xc = switch.x0 + (index + 0.5) * switch.width / 8
+        vias(cell, xc - 0.6, vout_box[1] + 0.1, xc + 0.6, vout_box[3] - 0.1, M2, M4)
+
+    # VDD: pMOS well, ntap and bus
+    p_drops = [stage["drops"][0] for stage in stages]
+    n_drops = [stage["drops"][1] for stage in stages]
+    rect(cell, NWELL, rows_x0 - 0.8, vdd_tap_y - 0.24, rows_x1, p_top + 1.3)
+    tap_strip(cell, rows_x0 - 0.5, rows_x1 - 0.3, vdd_tap_y, substrate=False,
+              stack_x=spread(rows_x0, rows_x1, p_drops + [last["column"]]))
+    rect(cell, METAL[M4], rows_x0 - 0.5, vdd_tap_y, centre, vdd_tap_y + 1.0)
+
+    # VSSP: ptap and bus, the only substrate tie of the rows; VSSA bus above
+    tap_strip(cell, rows_x0 - 0.5, rows_x1 - 0.3, vssp_tap_y, substrate=True,
+              stack_x=spread(rows_x0, rows_x1, n_drops))
+    rect(cell, METAL[M4], rows_x0 - 0.5, vssp_tap_y, centre, vssp_tap_y + 1.0)
+    rect(cell, METAL[M4], 0.5, buses["VSSA"] - 0.4, centre, buses["VSSA"] + 0.4)
+
+    # IN on Metal4 from the switch source strap towards the comparator
+    in_box = switch.band["odd"]
+    rect(cell, METAL[M4], x_in - 0.5, in_box[1], switch.x1, in_box[3])
+    for index in range(8):
+        xc = switch.x0 + (index + 0.5) * switch.width / 8
+        vias(cell, xc - 0.6, in_box[1] + 0.1, xc + 0.6, in_box[3] - 0.1, M2, M4)
+
+    print("placing the divider and the capacitors", flush=True)
+    divider_y = buses["VSSA"] + 5.0
+    tracks, divider_x1 = divider_block(cell, kit, devices, 1.0, divider_y, {"IN": x_in, "STATE": x_state, "tap": x_tap})
+    lowest = min(track for track, _ in tracks.values())
+    if lowest < buses["VSSA"] + 1.0:
+        raise SystemExit(f"divider tracks at {lowest:.2f} reach the VSSA bus at {buses['VSSA']:.2f}")
+    state_y = p_top + 1.8
+    caps = caps_block(cell, kit, devices, cap_x, y_switch, state_y)
+
+    # IN column: switch source, top leg, speed-up top plate
+    column(cell, x_in, mid(in_box), tracks["IN"][0])
+    land(cell, x_in, mid(in_box), M3, height=0.6)
+    land(cell, x_in, tracks["IN"][0], M2)
+    top_plate(cell, caps["speedup"], x_in, mid(in_box) + 6.0)
+
+    # STATE column: stage 1 output, aux leg, kick top plate
+    state_column = stages[1]["column"]
+    column(cell, x_state, state_y, tracks["STATE"][0])
+    land(cell, x_state, tracks["STATE"][0], M2)
+    rect(cell, METAL[M4], x_state - 0.25, state_y - 0.3, state_column + 0.25, state_y + 0.3)
+    land(cell, state_column, state_y, M3, height=0.6)
+    top_plate(cell, caps["kick"], x_state, state_y)
+
+    # tap column: main and aux legs, inverter gates, bottom plates
+    low = caps["speedup"][1] + 4.0
+    column(cell, x_tap, low, tracks["tap"][0])
+    land(cell, x_tap, tracks["tap"][0], M2)
+    for gate in (inverter["p"].gate["top"], inverter["n"].gate["bottom"]):
+        extend(cell, gate, x_tap - 0.3)
+        land(cell, x_tap, mid(gate), M2)
+    vias(cell, x_tap - 0.4, low - 0.4, x_tap + 0.4, low + 0.4, M3, M5)
+    rect(cell, METAL[M5], caps["speedup"][2], low - 0.4, x_tap + 0.4, low + 0.4)
+
+    # VSSA: bottom leg down to its bus
+    vssa_track, vssa_xs = tracks["VSSA"]
+    column(cell, vssa_xs[0], buses["VSSA"], vssa_track)
+    land(cell, vssa_xs[0], vssa_track, M2)
+    land(cell, vssa_xs[0], buses["VSSA"], M3, height=0.6)
+
+    ports = {"IN": (x_in - 0.5, in_box[1], x_in + 1.5, in_box[3], M4),
+             "VOUT": (centre - 1.0, vout_box[1], centre, vout_box[3], M4),
+             "VDD": (centre - 1.0, vdd_tap_y, centre, vdd_tap_y + 1.0, M4),
+             "VSSP": (centre - 1.0, vssp_tap_y, centre, vssp_tap_y + 1.0, M4),
+             "VSSA": (centre - 1.0, buses["VSSA"] - 0.4, centre, buses["VSSA"] + 0.4, M4)}
+    return cell, centre, ports
+
+
+def label(cell, name, box):
+    x0, y0, x1, y1, level = box
+    layer, _ = METAL[level]
+    rect(cell, (layer, 2), x0, y0, x1, y1)
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=2))
+
+
+def main():
+    devices = sizes()
+    kit = Kit()
+    request_cells(kit, devices)
+    print(f"drawing {len(kit.requests)} kit cells with the SG13_dev PCells", flush=True)
+    kit.build()
+    half, centre, ports = half_block(kit, devices)
+
+    # two halves mirrored about the centre line
+    top = gdstk.Cell("floe_core")
+    top.add(gdstk.Reference(half, (0, 0)))
+    top.add(gdstk.Reference(half, (2 * centre, 0), rotation=math.pi, x_reflection=True))
+
+    # ports, on metal in the top cell
+    label(top, "INP", ports["IN"])
+    x0, y0, x1, y1, level = ports["IN"]
+    label(top, "INN", (2 * centre - x1, y0, 2 * centre - x0, y1, level))
+    for name in ("VOUT", "VDD", "VSSA", "VSSP"):
+        label(top, name, ports[name])
+
+    library = gdstk.Library("floe_core", unit=1e-6, precision=5e-9)
+    library.add(top, *top.dependencies(True))
+    path = os.path.join(BUILD, "floe_core.gds")
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    width, height = x1 - x0, y1 - y0
+    print(f"floe_core: {width:.2f} um x {height:.2f} um, {width * height:.0f} um2, wrote {os.path.relpath(path, ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
