@@ -3,22 +3,33 @@
 CORNER ?= tt
 VDD ?=
 CONFIG = signoff/floe_bridge.toml
+CORE_CONFIG = signoff/floe_core.toml
+PYTHON_EXE ?= python3
 PYTHON ?= python3
 AT = $(if $(VDD),--at vdd=$(VDD),)
 
-.PHONY: all check test signoff tables sizes rectify startup trip trip-corners release crossings plots clean
+.PHONY: all check test layout layout-picture signoff tables sizes rectify startup trip trip-corners release crossings plots clean
 
 all: check
 
-# Build from source, then the unit tests and the whole sign-off
-check: sizes test signoff
+# Build from source, then the unit tests, the drawn core and the whole sign-off
+check: sizes test layout signoff
 
 test:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff:
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
+
+# Drawn core: kit PCells through KLayout's Python, placed and wired by gdstk
+layout:
+	$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir gdstk
+	$(PYTHON) layout/floe_core.py
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/floe_core.gds doc/floe_core_layout.png
 
 # Sizing tables (ngspice sweeps, a few minutes) and the derivation alone
 tables:

@@ -80,6 +80,12 @@ class Kit:
         self.requests[name] = {"pcell": "cmim", "values": {"w": f"{w_um:g}u", "l": f"{l_um:g}u"}}
         return name
 
+    def cell(self, name):
+        # a size requested after the last build draws every requested cell again
+        if name not in self.cells:
+            self.build()
+        return self.cells[name]
+
     def build(self):
         os.makedirs(BUILD, exist_ok=True)
         requests_path = os.path.join(BUILD, "kit_cells.json")
@@ -90,7 +96,8 @@ class Kit:
         python = os.environ.get("PYTHON_EXE", "python3")
         subprocess.run([python, os.path.join(ROOT, "layout", "kit_cells.py"), requests_path, gds_path],
                        check=True, env=env)
-        self.cells = {cell.name: cell for cell in gdstk.read_gds(gds_path).cells}
+        for cell in gdstk.read_gds(gds_path).cells:
+            self.cells.setdefault(cell.name, cell)
         print(f"read {len(self.cells)} kit cells from {os.path.relpath(gds_path, ROOT)}", flush=True)
 
 
@@ -98,7 +105,7 @@ class Mos:
     """A placed multi-finger MOS with its gate bars and source/drain straps on Metal2."""
 
     def __init__(self, cell, kit, name, x, y, gates=("top",), even_band="upper"):
-        device = kit.cells[name]
+        device = kit.cell(name)
         cell.add(gdstk.Reference(device, (x, y)))
         (ax0, ay0), (ax1, ay1) = gdstk.Cell("bbox").add(*polygons_on(device, ACTIV)).bounding_box()
         self.x0, self.x1, self.y0, self.y1 = x + ax0, x + ax1, y + ay0, y + ay1
@@ -232,7 +239,7 @@ def placed(kit, device):
 
 
 def device_width(kit, name):
-    (x0, _), (x1, _) = gdstk.Cell("bbox").add(*polygons_on(kit.cells[name], ACTIV)).bounding_box()
+    (x0, _), (x1, _) = gdstk.Cell("bbox").add(*polygons_on(kit.cell(name), ACTIV)).bounding_box()
     return x1 - x0
 
 
@@ -340,7 +347,7 @@ def divider_block(cell, kit, devices, x, y, columns):
     for leg, index in order:
         spec = legs[leg]
         name = kit.rhigh(spec["w"], spec["segment"])
-        cell.add(gdstk.Reference(kit.cells[name], (strip_x, y)))
+        cell.add(gdstk.Reference(kit.cell(name), (strip_x, y)))
         heads[(leg, index)] = (strip_x + spec["w"] / 2, y - 0.28, y + spec["segment"] + 0.28)
         strip_x += spec["w"] + STRIP_GAP
     x_end = strip_x - STRIP_GAP
@@ -396,10 +403,10 @@ def divider_block(cell, kit, devices, x, y, columns):
 def caps_block(cell, kit, devices, x, y, kick_centre):
     comparator = devices["floe_comparator"]
     speedup, kick = comparator["Xspeedup"], comparator["Xkick"]
-    cell.add(gdstk.Reference(kit.cells[kit.cmim(speedup["w_um"], speedup["l_um"])], (x, y)))
+    cell.add(gdstk.Reference(kit.cell(kit.cmim(speedup["w_um"], speedup["l_um"])), (x, y)))
     kick_x = x + speedup["w_um"] - kick["w_um"]
     kick_y = snap(max(y + speedup["l_um"] + 2.0, kick_centre - kick["l_um"] / 2))
-    cell.add(gdstk.Reference(kit.cells[kit.cmim(kick["w_um"], kick["l_um"])], (kick_x, kick_y)))
+    cell.add(gdstk.Reference(kit.cell(kit.cmim(kick["w_um"], kick["l_um"])), (kick_x, kick_y)))
 
     # bottom plates (tap) joined on Metal5
     rect(cell, METAL[M5], kick_x, y + speedup["l_um"], x + speedup["w_um"], kick_y)
