@@ -68,6 +68,44 @@ the EMF, or the circuit has two states, it wandered for all its passes. The sear
 steps bounded to 30 % of the EMF, and each pass starts the output at the level where the previous pass
 ended, so the last pass has settled for several tens of periods.
 
+LVS refused the wire loads
+--------------------------
+The first match of the drawn core stopped because the schematic core and comparator held their
+estimated wire-load capacitors, ideal elements that no layout can contain. They were removed from
+``floe_core.sp`` and ``floe_comparator.sp``, since the extraction now gives those loads. The loads of
+``floe_npair.sp`` stay, because that block is not drawn.
+
+ThickGateOx gap between the body-bias pair
+------------------------------------------
+The two body-bias pMOS were placed 2 um apart. Each PCell grows its ThickGateOx 0.62 um beyond the
+active, which left a 0.76 um gap against the 0.86 um of TGO.e. The pair is now 2.5 um apart, as the
+driver stages are.
+
+pSD over the gate bar touching a tap
+------------------------------------
+The pSD of each pMOS was first grown over the added gate bars. Above the switch it reached the active
+of the well tap and formed an abutted tie (pSD.e). The PCell's own pSD is kept instead, and DRC
+accepts the gate bars outside it.
+
+Vias past the end of a Metal3 drop
+----------------------------------
+The Metal3 drop from a source strap to its bus ended at the middle of the strap, while its Via2 array
+covered the whole strap, so most of those vias had no Metal3 over them (M3.c1). A drop now covers
+its strap.
+
+Tap stacks beside the source drops
+----------------------------------
+The via stacks from the VDD and VSSP taps up to their Metal4 buses were spaced evenly, and some fell
+within a few tenths of a micrometre of a source drop (M3.b, V3.b). A stack is now left out wherever
+it would lie within 1.6 um of any Metal3 that crosses the tap. On the VSSP tap this also keeps the
+inverter's VSSA drop from being shorted to VSSP.
+
+Two stacks at one point
+-----------------------
+The STATE column landed on its Metal4 wire with one via array, and the kick capacitor's top-plate
+stack sat at the same point with another, so their Via3 merged into shapes of the wrong size (V3.a).
+The kick capacitor is now centred on the STATE wire, and its stack alone makes both connections.
+
 Low output state at low amplitude (open)
 ----------------------------------------
 At 1.6 and 1.8 V peak at tt, and at ss 70 C at 2.0 V peak, the circuit ends in a second state with

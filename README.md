@@ -7,8 +7,8 @@ of the core devices. Each pMOS switch is driven by its own comparator, an invert
 divider with an auxiliary divider and a cap_cmim speed-up capacitor, so the switch opens near the
 current zero instead of conducting back like a diode-connected MOS.
 
-This is the first cut: every block is designed at transistor level and simulated as a schematic with
-estimated wire loads. The core is not drawn yet.
+This is the first cut: every block is designed at transistor level. The core is drawn and signed off
+on its own (see Layout), while the whole-circuit rows below still simulate the schematic core.
 
 ## Block diagram
 
@@ -49,7 +49,8 @@ each be measured. The testbenches tie VDD to VOUT and both grounds to 0 V throug
 
 ## Results
 
-All figures come from the schematic netlists with estimated wire loads (no layout yet), from
+All figures come from the schematic netlists with the estimated wire loads that the core had before
+it was drawn, from
 `signoff run signoff/floe_bridge.toml` (`make check`) on this revision; the mismatch column is the
 range over the 20 fixed seeds at tt. Limits are the specification's, as locked in
 `signoff/floe_bridge.limits.toml`. "no value" means the run did not yield the figure, for the reason
@@ -86,6 +87,64 @@ tt). At 1.6 and 1.8 V peak the amplitude search does not settle (see Known open 
 
 ![Switching at 2.0 V peak](doc/switching_2v0.png)
 
+## Layout
+
+The core is drawn by `layout/floe_core.py`, and `make layout` writes it to
+`build/layout/floe_core.gds`. Every device is the kit's own, drawn by the SG13_dev PCells through
+KLayout's Python module (`layout/kit_cells.py`, run with `$PYTHON_EXE`, one cell for each distinct
+size), and placed and wired by gdstk. Every size is read from `design/sizes.json`, so the layout
+follows a resizing. You need gdstk, which `make layout` installs from PyPI if it is missing.
+
+![floe_core layout](doc/floe_core_layout.png)
+
+The two halves are one cell, mirrored about the vertical centre line. From the bottom of each half:
+
+- The pMOS switch (30 fingers of 10 um) lies next to the centre line, with its gate bars at both
+  ends of the fingers, joined on Metal3 at both sides. Its drain strap (VOUT) runs on Metal2 and
+  Metal4, 4.8 um wide, to the centre line, where it meets the other half. Its source strap (IN) runs
+  on Metal2 and Metal4, 4.8 um wide, to the comparator. The body-bias pair shares the switch's
+  n-well, with its own ntap.
+- The comparator inverter and the four driver stages stand in a pMOS row (VDD n-well and ntap below
+  it) and an nMOS row above it. Each stage's output is a Metal3 column in the gap after it, which the
+  next stage's gate straps reach. Stage 4 sits right above its switch and drops onto the switch's
+  top gate bar.
+- The ptap above the nMOS row is tied to VSSP, and it is the only substrate tie of the core, apart
+  from the taps of the divider dummies, which are VSSP too. VSSA has no tap.
+- The divider's rhigh strips lie side by side above the rows: the main legs are split in two
+  strips each, placed top, bottom, bottom, top about the middle, and the auxiliary leg (12 strips)
+  fills the rest. A shorted dummy stands at each end.
+- The speed-up and kick capacitors lie at the outer edge, with their bottom plates (tap) joined on
+  Metal5, and the top plates reached on TopMetal1.
+
+| port | layer | place |
+|---|---|---|
+| INP, INN | Metal4 | the source strap of each switch, at the outer side |
+| VOUT | Metal4 | the drain straps, at the centre line |
+| VDD | Metal4 | the bus over the pMOS row's ntap |
+| VSSP | Metal4 | the bus over the nMOS row's ptap |
+| VSSA | Metal4 | the bus below the dividers |
+
+`signoff run signoff/floe_core.toml` checks the drawn core on its own: DRC with the kit's KLayout
+deck, LVS with Magic and netgen, extraction of capacitance only, and its own row on the extracted
+core. `signoff extract signoff/floe_core.toml floe_core` runs the match alone in a few seconds. The
+row's bench, `benches/core_release.sp`, drives INP through 300 ohm with 7 mA of switch current
+falling at 0.68 mA/ns, holds VOUT and VDD at 1.86 V with the rectifier's load, and prints the time
+from the current zero to the switch gate at mid-rail. A planted fault draws the speed-up capacitor
+23 um square instead of 24 um, and LVS catches it.
+
+| figure | value |
+|---|---|
+| size | 186.7 um x 64.0 um |
+| area | 11,954 um2 |
+| extracted wiring capacitance | 675 fF in all (per half: gate_p 111 fF, tap 24 fF, INP 71 fF; VOUT 106 fF) |
+| release after the current zero, ss_cold, extracted | -0.02 ns (limit 3 ns) |
+| run time of DRC, LVS, extraction, row, fault | 6 s, 2 s, 2 s, 44 s, 5 s (49 s in all) |
+
+The release figure is negative: in this bench the switch gate crosses mid-rail 0.02 ns before the
+current zero. The bench is no stand-in for the coil, since on the schematic at tt it gives -0.92 ns,
+where the whole-circuit rectify run gave 1.48 ns. The early side of the release is judged on the
+whole circuit by the release_early row.
+
 ## Running it
 
 You need the tools of this machine (ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
@@ -95,7 +154,7 @@ do all the set-up and work on a fresh clone:
 | command | what it does |
 |---|---|
 | `make rectify` | runs the rectifier at the typical corner, 2.0 V peak, and prints its figures |
-| `make check` | installs pytest if it is missing, runs the unit tests, then `signoff run signoff/floe_bridge.toml` |
+| `make check` | installs pytest if it is missing, runs the unit tests, draws the core (`make layout`), then `signoff run` on `signoff/floe_core.toml` and `signoff/floe_bridge.toml` |
 
 `make check` is also what CI runs (`.ci/run`). The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
