@@ -106,6 +106,13 @@ The STATE column landed on its Metal4 wire with one via array, and the kick capa
 stack sat at the same point with another, so their Via3 merged into shapes of the wrong size (V3.a).
 The kick capacitor is now centred on the STATE wire, and its stack alone makes both connections.
 
+Core release bench let go on the plateau
+----------------------------------------
+The first core release bench drove INP through 300 ohm with only 0.5 V of overdrive, so about
+1.5 mA flowed through the switch. That holds IN only some 50 mV above VOUT, below the release trip, so
+the switch let go during the plateau and the bench read 5 ns early at ff_hot. The plateau now carries
+7 mA, and the ramp falls at the 0.68 mA/ns of the rectify run.
+
 Low output state at low amplitude (open)
 ----------------------------------------
 At 1.6 and 1.8 V peak at tt, and at ss 70 C at 2.0 V peak, the circuit ends in a second state with
