@@ -3,7 +3,6 @@ import json
 import math
 import os
 import subprocess
-import sys
 
 import gdstk
 
@@ -331,6 +330,8 @@ def driver_block(cell, kit, devices, x, p_top, n_bottom, buses):
         previous = column
         x = column + 1.5
     return stages
+
+
 def divider_block(cell, kit, devices, x, y, columns):
     """Interdigitated rhigh strips of the main and auxiliary legs, dummies at both ends.
 
@@ -350,7 +351,6 @@ def divider_block(cell, kit, devices, x, y, columns):
         cell.add(gdstk.Reference(kit.cell(name), (strip_x, y)))
         heads[(leg, index)] = (strip_x + spec["w"] / 2, y - 0.28, y + spec["segment"] + 0.28)
         strip_x += spec["w"] + STRIP_GAP
-    x_end = strip_x - STRIP_GAP
 
     # series chains: each leg enters at the lower end of its first strip
     entry = {"top": "IN", "bottom": "tap", "aux": "STATE"}
@@ -395,7 +395,7 @@ def divider_block(cell, kit, devices, x, y, columns):
         tap_strip(cell, tap_x, tap_x + 1.0, y + 1.0, substrate=True)
         rect(cell, METAL[M1], min(tap_x + 0.5, xc), y + 1.35, max(tap_x + 0.5, xc), y + 1.65)
     lower = {net: (tracks[("lower", net)], xs) for net, xs in nets["lower"].items()}
-    return lower, x_end
+    return lower
 
 
 
@@ -507,7 +507,7 @@ def half_block(kit, devices):
 
     print("placing the divider and the capacitors", flush=True)
     divider_y = buses["VSSA"] + 5.0
-    tracks, divider_x1 = divider_block(cell, kit, devices, 1.0, divider_y, {"IN": x_in, "STATE": x_state, "tap": x_tap})
+    tracks = divider_block(cell, kit, devices, 1.0, divider_y, {"IN": x_in, "STATE": x_state, "tap": x_tap})
     lowest = min(track for track, _ in tracks.values())
     if lowest < buses["VSSA"] + 1.0:
         raise SystemExit(f"divider tracks at {lowest:.2f} reach the VSSA bus at {buses['VSSA']:.2f}")
