@@ -1137,7 +1137,7 @@ def derive(tables):
     mim_area = 0.0
     resistor_area = 0.0
     for device in design.devices:
-        halves = 1 if device["block"] == "floe_npair" else 2
+        halves = 1 if device["block"] in ("floe_npair", "floe_edgecap") else 2
         if device["type"].startswith("sg13_hv"):
             mos_area += device["w_um"] * device["l_um"] * halves
         elif device["type"] == "cap_cmim":
@@ -1269,7 +1269,7 @@ def size_pair(design, tables):
                   f"{parts} squares of {edge['side']:g} um on each input, each within the {largest:g} um2 of DRC Mim.g")
     for side in ("p", "n"):
         for part in range(1, parts + 1):
-            design.device("floe_npair", f"Xedge_{side}{part}", "cap_cmim", edge["side"], edge["side"], None,
+            design.device("floe_edgecap", f"Xedge_{side}{part}", "cap_cmim", edge["side"], edge["side"], None,
                           f"{edge['c_ff'] / 1e3:.2f} pF, {parts} per input, input edge {EDGE_SLEW_V_NS:g} V/ns")
 
 

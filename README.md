@@ -25,7 +25,7 @@ estimated wire loads. The core is not drawn yet.
             +--[pswitch P]--+---+      +---+--[pswitch N]--+
             |   [bodybias]  |   VOUT       |  [bodybias]   |
             |               +--------------+               |
-            |        floe_npair (cross-coupled, edge caps) |
+            |   floe_npair (cross-coupled), floe_edgecap   |
             +------------------- VSSP ---------------------+
 ```
 
@@ -139,7 +139,7 @@ and derives every size with its reason; `make sizes` prints the derivation and w
 |---|---|---|---|
 | floe_pswitch | pMOS switch | 300 um / 0.5 um, 30 fingers | narrower than the 440 um loss minimum, for a steeper tap slope at the current zero (Rp = 34 ohm) |
 | floe_npair | cross-coupled nMOS | 340 um / 0.6 um, 34 fingers | Rn about 10 ohm at VGS = 1.8 V |
-| floe_npair | edge capacitors | 2 x 71 um x 71 um cap_cmim per input (15 pF) | slow the input edge to about 0.2 V/ns, within the MIM's largest allowed area |
+| floe_edgecap | edge capacitors | 2 x 71 um x 71 um cap_cmim per input (15 pF) | slow the input edge to about 0.2 V/ns, within the MIM's largest allowed area |
 | floe_bodybias | cross-gated pMOS | 10 um / 0.5 um | charges the switch n-well within an input transition |
 | floe_driver | four inverters | pMOS 8, 32, 128, 240 um; nMOS 2, 12, 32, 160 um; 0.5 um | taper of four, wide last pMOS for the timed turn-off, wide nMOS for a fast turn-on |
 | floe_comparator | inverter | pMOS 18.4 um, nMOS 4 um, 0.5 um | thresholds closest at 0.5 um; about 45 uA at the trip |
@@ -185,8 +185,8 @@ These are listed in `signoff/pending` and described in `doc/failures.rst` and
   0.16 ns after the zero.
 - **Bias at high amplitude.** The bias current grows with VOUT, to 161 uA at 2.6 V peak at tt (the
   specification bounds it at 2.0 V peak only).
-- **Area.** The four edge capacitors take about 20,000 um2; they belong to floe_npair, which stays
-  outside the drawn core.
+- **Area.** The four edge capacitors take about 20,000 um2. They are their own cell, floe_edgecap,
+  which stays outside the drawn core with floe_npair.
 
 ## CPU time
 
