@@ -77,3 +77,18 @@ weak inversion, the release comes up to 10 ns late, and the switch conducts back
 drains the output further. The cold start at 1.6 V peak ends in this state too, so its rise time reads
 the whole 12 us. This is the main open fault of the first cut, and the rows that it affects are listed
 in ``signoff/pending``.
+
+Compensated tap without enough turn-on lead (open)
+--------------------------------------------------
+To remove the edge memory at the tap, a candidate comparator compensated every leg into the tap, so
+that R x C is the same on the top, bottom and auxiliary legs. The inverter's gate capacitance was
+counted in the bottom leg and its Miller capacitance in the kick capacitor, the divider strips were
+widened to 4 um and the inverter was lengthened to 1 um for tracking. A separate lead node (1.5 pF from
+IN and 2.5 kohm of rhigh to the tap, about 4 ns) gave the inverter its lead on the input edge and
+forgot the edge before the release, and two small inverters followed the first. On the release bench
+at tt the residue fell to 0.1 to 0.2 mV. In the rectify run at tt, 2.0 V peak, the coil current at the
+input edge was about 6 mA, so the edge ran at about 0.4 V/ns, and the path from the inverter input to
+the switch gate took about 2.3 ns at turn-on. The input overshot VOUT by 0.6 V, the amplitude search
+moved between 1.8 and 2.4 V, and the run ended in the low output state. Doubling the edge capacitors
+to 30 pF per input did not help. The comparator was left at the first cut. The compensated tap needs a
+turn-on path of about 1 ns from the tap to the switch gate, or an input edge near 0.15 V/ns.

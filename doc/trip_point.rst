@@ -58,47 +58,58 @@ faster than Vtn with temperature at every length. The skewed corners move the tr
 
 Release bench
 -------------
-``benches/release.sp`` drives the comparator and driver with an input edge, a 30 ns plateau 50 mV
-above VDD, and a ramp of 18 mV/ns through VDD. It prints the gate's mid-rail crossing after IN crosses
-VDD (release_ns) and the tap's residue of the input edge at the end of the plateau (residue_mv),
-against a copy of the comparator held at the plateau level. Results from ``make release`` at
-VDD = 1.8 V (schematic):
+``benches/release.sp`` drives the comparator and driver with an input edge of 0.2 V/ns, a plateau
+100 mV above VDD (about the peak switch current times Rp), and a ramp of 18 mV/ns through VDD. It
+prints the switch gate's mid-rail crossing after IN rises through VDD on the edge (turnon_ns, negative
+when the gate falls first), the same after IN falls through VDD on the ramp (release_ns), and the
+tap's residue of the input edge at the end of the plateau (residue_mv), against a copy of the
+comparator held at the plateau level. Results from ``make release`` at VDD = 1.8 V on the netlists of
+this revision (schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - turnon_ns
      - release_ns
      - residue_mv
    * - tt
-     - -0.67
-     - 11.8
+     - -0.92
+     - -0.44
+     - 17.1
    * - tt, res and cap wcs
-     - 1.84
-     - 36.4
+     - -1.22
+     - 0.90
+     - 47.7
    * - tt, res and cap bcs
-     - -10.5
-     - -33.2 (after the release)
+     - -0.42
+     - -1.20
+     - 3.3
    * - ss_cold
-     - 3.24
-     - 43.3
+     - -1.08
+     - 2.33
+     - 56.2
    * - ss_hot
-     - 0.47
-     - 27.6
+     - -0.63
+     - 0.23
+     - 35.6
    * - ff_hot
-     - -17.4
-     - -33.1 (after the release)
+     - -0.26
+     - -10.26
+     - -34.0
    * - sf
-     - -10.2
-     - -23.9 (after the release)
+     - -0.67
+     - -4.24
+     - 15.1
    * - fs
-     - 2.71
-     - 11.6
+     - -1.17
+     - 1.76
+     - 16.8
 
-The 0.86 pF speed-up capacitor, which gives the anticipated turn-on, leaves a residue of the input
-edge at the tap of about 12 mV at tt, 30 ns after the edge, and the residue moves with the passive
-corner by tens of millivolts. This is the edge memory found in the design review (S2), and it is
-still open. A residue that is negative, or taken after the release, is marked.
+The 0.86 pF speed-up capacitor gives the turn-on its lead (the gate falls up to 1.2 ns before IN
+reaches VDD), but it leaves a residue of the input edge at the tap of 17 mV at tt, 30 ns after the
+edge, which moves with the passive corner by tens of millivolts. This is the edge memory found in the
+design review, and it is still open (see ``doc/failures.rst`` for the compensated tap that was tried).
 
 Crossings
 ---------
