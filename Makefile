@@ -8,12 +8,12 @@ PYTHON_EXE ?= python3
 PYTHON ?= python3
 AT = $(if $(VDD),--at vdd=$(VDD),)
 
-.PHONY: all check test layout layout-picture signoff tables sizes rectify startup trip trip-corners release crossings plots clean
+.PHONY: all check test layout extract layout-picture signoff tables sizes rectify startup trip trip-corners release crossings plots clean
 
 all: check
 
 # Build from source, then the unit tests, the drawn core and the whole sign-off
-check: sizes test layout signoff
+check: sizes test extract signoff
 
 test:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
@@ -27,6 +27,11 @@ signoff:
 layout:
 	$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir gdstk
 	$(PYTHON) layout/floe_core.py
+
+# Extracted core for the whole-circuit benches, each transistor's fingers merged into one instance
+extract: layout
+	signoff extract $(CORE_CONFIG) floe_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/floe_core.spice build/layout/floe_core.merged.spice
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/floe_core.gds doc/floe_core_layout.png
