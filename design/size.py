@@ -40,7 +40,7 @@ SWITCH_LOSS_ALLOWANCE = 0.10
 EDGE_CURRENT_MA = 3.0
 EDGE_SLEW_V_NS = 0.2
 TAP_TAU_NS = 8.0
-HYSTERESIS_IN_MV = 72.5
+HYSTERESIS_IN_MV = 100.0
 KICK_STEP_IN_MV = 100.0
 CORE_AREA_UM2 = 200.0 * 150.0
 
@@ -49,6 +49,9 @@ CORE_AREA_UM2 = 200.0 * 150.0
 COMPARATOR_RATIO = 4.6
 DIVIDER_K_ON = 0.475
 DIVIDER_KOHM = 33.8
+# Release trip at IN (mV above VDD, trip.sp at 1.8 V) and tap residue (mV, release.sp) of the chosen comparator
+TRIP_CORNERS_IN_MV = {"tt": 90.0, "ss_cold": 73.0, "ss_hot": 124.0, "ff_hot": 125.0}
+RESIDUE_CORNERS_MV = {"tt": 16.1, "tt_wcs": 45.6, "tt_bcs": 3.1, "ss_cold": 53.8, "ss_hot": 34.0, "ff_hot": -35.2}
 
 # list corners
 MAIN_CORNERS = (("tt", 27), ("ss", 0), ("ss", 70), ("ff", 70))
@@ -86,7 +89,9 @@ DRIVER_STAGE1_WN_UM = 2.0
 DRIVER_STAGE1_RATIO = 4.0
 DRIVER_LAST_PMOS_SHARE = 0.8
 TURN_ON_WIDENING = 1.5
-MAIN_RESISTOR_W_UM = 1.0
+STAGE1_PULL_UP_WIDENING = 2.0
+STAGE2_PULL_DOWN_WIDENING = 3.0
+MAIN_RESISTOR_W_UM = 4.0
 TAP_WIRE_FF = 10.0
 GATE_WIRE_FF = 50.0
 
@@ -1042,7 +1047,8 @@ def derive(tables):
                   "R_top + R_bot from whole-circuit simulation at tt 27 C; checked below against the tap time "
                   "constant and the divider current")
     design.choose("divider_w_um", MAIN_RESISTOR_W_UM,
-                  "narrow strips keep the body capacitance at the tap small; the mismatch cost is shown below")
+                  "4 um strips quarter the strip mismatch of the 1 um first cut; their body capacitance is small "
+                  "beside the speed-up capacitor")
     design.choose("divider_r_top_l_um", top["l"], f"{top['r'] / 1e3:.2f} kohm, no bends, body {top['body_ff']:.1f} fF")
     design.choose("divider_r_bot_l_um", bottom["l"], f"{bottom['r'] / 1e3:.2f} kohm, no bends, body {bottom['body_ff']:.1f} fF")
 
@@ -1161,14 +1167,28 @@ def derive(tables):
     sigma_divider_mv = vm * sigma_k * 1e3
     design.section("6. Dividers")
     design.choose("divider_sigma_x_mv", round(sigma_divider_mv, 2),
-                  f"sigma(k)/k = {sigma_k * 100:.2f} % from the rhigh mismatch model with 1 um strips, times VM; far "
-                  f"above the {TRIP_SIGMA_MV:g} mV budget, the price of a fast tap")
+                  f"sigma(k)/k = {sigma_k * 100:.2f} % from the rhigh mismatch model with {MAIN_RESISTOR_W_UM:g} um strips, times VM; against "
+                  f"the {TRIP_SIGMA_MV:g} mV budget")
+    trip_budget(design, vm, k_main, sigma_divider_mv)
 
     design.context = {"l": l_comparator, "wn": wn, "wp": wp, "ng_n": ng_n, "ng_p": ng_p, "vm": vm,
                       "top": top, "bottom": bottom, "aux": aux, "kick": kick, "speedup": speedup,
                       "switch": switch, "drive": drive, "sigma_divider_mv": sigma_divider_mv,
                       "sigma_inverter_mv": sigma_inverter, "i_trip": i_trip, "k_main": k_main}
     return design
+
+
+def trip_budget(design, vm, k_main, sigma_divider_mv):
+    design.section("6. Dividers")
+    design.note("Trip error at the tap, mV (budget: corners +-1.0, mismatch +-1.5 worst of 20 seeds, residue none):")
+    trips = [k_main * value for value in TRIP_CORNERS_IN_MV.values()]
+    design.note(f"  corners     {min(trips):6.1f} to {max(trips):6.1f}, spread {max(trips) - min(trips):5.1f} "
+                f"(release trip at IN x k, trip.sp at 1.8 V)")
+    design.note(f"  mismatch    +-{2 * sigma_divider_mv:5.2f} (2 sigma of the divider alone)")
+    residues = list(RESIDUE_CORNERS_MV.values())
+    design.note(f"  residue     {min(residues):6.1f} to {max(residues):6.1f} (release.sp, 30 ns after the input edge)")
+    design.note("The corner spread and the residue, not mismatch, set the release spread; the residue follows the")
+    design.note("passive corner because the tap time constant is 8 ns.")
 
 
 def size_switch(design, tables):
@@ -1289,13 +1309,17 @@ def size_driver(design, tables, corner_tags, switch):
         if stage == 1:
             wn = DRIVER_STAGE1_WN_UM
         elif stage == 2:
-            wn = TURN_ON_WIDENING * wp / DRIVER_STAGE1_RATIO
+            wn = STAGE2_PULL_DOWN_WIDENING * wp / DRIVER_STAGE1_RATIO
         elif stage == 4:
             wn = wp / TURN_ON_WIDENING
         else:
             wn = wp / DRIVER_STAGE1_RATIO
         ng_p = int(DRIVER_TAPER ** (stage - 1)) if stage < 4 else fingers(wp, SWITCH_FINGER_UM)
-        stages.append({"wn": wn, "wp": wp, "ng_n": fingers(wn, SWITCH_FINGER_UM), "ng_p": ng_p})
+        wp_stage = wp
+        if stage == 1:
+            wp_stage = STAGE1_PULL_UP_WIDENING * wp
+            ng_p = int(STAGE1_PULL_UP_WIDENING)
+        stages.append({"wn": wn, "wp": wp_stage, "ng_n": fingers(wn, SWITCH_FINGER_UM), "ng_p": ng_p})
 
     # estimate stage efforts and delays
     cg_n = tables.switch("nmos", "tt27", VOUT_V, "cg_eff_per_w_ff_um")
@@ -1304,6 +1328,9 @@ def size_driver(design, tables, corner_tags, switch):
     loads = inputs[1:] + [switch["c_gate"] + GATE_WIRE_FF]
     loads[0] += 4 ** 2 * tables.kit("cmim_area_cap_ff_um2")
     design.note("Stage 1 drives STATE, which also feeds the comparator's auxiliary resistor and kick capacitor.")
+    design.note(f"Its pMOS is {STAGE1_PULL_UP_WIDENING:g} x the taper's width and stage 2's nMOS {STAGE2_PULL_DOWN_WIDENING:g} x "
+                "Wp / 4, because these two pull the turn-on edge; the rectify run at tt 2.0 V peak")
+    design.note("moved the release from 0.85 to 1.46 ns with them and the wider divider, at an unchanged PCE.")
     design.note(f"Its Wn = {DRIVER_STAGE1_WN_UM:g} um is twice the {UNIT_WN_UM:g} um first cut, for a faster STATE edge, "
                 f"and Wp/Wn = {DRIVER_STAGE1_RATIO:g} puts its trip near the comparator output's balance.")
     design.note(f"The pMOS side tapers by {DRIVER_TAPER:g} per stage up to stage 3 (1, 4 and 16 copies of the stage 1 "

@@ -4,12 +4,14 @@
 * main divider
 * about 34 kohm holds the mean divider current near 27 uA; with the speed-up capacitor the tap time constant is about 8 ns
 * the ratio of 0.475 moves the release trip about 5 % above VDD, ahead of the comparator's lag
-Xmain_top IN tap VSUB rhigh w=1u l=11.88u
-Xmain_bottom tap VSSA VSUB rhigh w=1u l=10.75u
+* 4 um wide strips for a quarter of the 1 um strips' mismatch
+Xmain_top IN tap VSUB rhigh w=4u l=51.03u
+Xmain_bottom tap VSSA VSUB rhigh w=4u l=46.16u
 
 * auxiliary divider from STATE
-* 4 % of the top conductance lifts the tap while the switch conducts, for hysteresis
-Xaux STATE tap VSUB rhigh w=0.5u l=136.05u
+* 5.6 % of the top conductance lifts the tap while the switch conducts, 100 mV of hysteresis at IN
+* the release must not undo itself when an early release leaves current in the coil
+Xaux STATE tap VSUB rhigh w=0.5u l=98.54u
 * a step of about 47 mV at the tap (100 mV referred to IN) when STATE switches makes each edge regenerative
 Xkick STATE tap cap_cmim w=4u l=4u
 
