@@ -50,8 +50,8 @@ COMPARATOR_RATIO = 4.6
 DIVIDER_K_ON = 0.475
 DIVIDER_KOHM = 33.8
 # Release trip at IN (mV above VDD, trip.sp at 1.8 V) and tap residue (mV, release.sp) of the chosen comparator
-TRIP_CORNERS_IN_MV = {"tt": 90.0, "ss_cold": 73.0, "ss_hot": 124.0, "ff_hot": 125.0}
-RESIDUE_CORNERS_MV = {"tt": 16.1, "tt_wcs": 45.6, "tt_bcs": 3.1, "ss_cold": 53.8, "ss_hot": 34.0, "ff_hot": -35.2}
+TRIP_CORNERS_IN_MV = {"tt": 77.0, "ss_cold": 60.0, "ss_hot": 112.0, "ff_hot": 113.0}
+RESIDUE_CORNERS_MV = {"tt": 16.6, "tt_wcs": 46.8, "tt_bcs": 2.9, "ss_cold": 55.1, "ss_hot": 34.8, "ff_hot": -2.2}
 
 # list corners
 MAIN_CORNERS = (("tt", 27), ("ss", 0), ("ss", 70), ("ff", 70))
@@ -1329,8 +1329,8 @@ def size_driver(design, tables, corner_tags, switch):
     loads[0] += 4 ** 2 * tables.kit("cmim_area_cap_ff_um2")
     design.note("Stage 1 drives STATE, which also feeds the comparator's auxiliary resistor and kick capacitor.")
     design.note(f"Its pMOS is {STAGE1_PULL_UP_WIDENING:g} x the taper's width and stage 2's nMOS {STAGE2_PULL_DOWN_WIDENING:g} x "
-                "Wp / 4, because these two pull the turn-on edge; the rectify run at tt 2.0 V peak")
-    design.note("moved the release from 0.85 to 1.46 ns with them and the wider divider, at an unchanged PCE.")
+                "Wp / 4, because these two pull the turn-on edge, which must keep ahead")
+    design.note("of a 0.4 V/ns input edge; the release bench's gate then falls 1.1 ns before IN reaches VDD at tt.")
     design.note(f"Its Wn = {DRIVER_STAGE1_WN_UM:g} um is twice the {UNIT_WN_UM:g} um first cut, for a faster STATE edge, "
                 f"and Wp/Wn = {DRIVER_STAGE1_RATIO:g} puts its trip near the comparator output's balance.")
     design.note(f"The pMOS side tapers by {DRIVER_TAPER:g} per stage up to stage 3 (1, 4 and 16 copies of the stage 1 "

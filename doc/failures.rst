@@ -137,3 +137,50 @@ the switch gate took about 2.3 ns at turn-on. The input overshot VOUT by 0.6 V, 
 moved between 1.8 and 2.4 V, and the run ended in the low output state. Doubling the edge capacitors
 to 30 pF per input did not help. The comparator was left at the first cut. The compensated tap needs a
 turn-on path of about 1 ns from the tap to the switch gate, or an input edge near 0.15 V/ns.
+
+Short tap time constant without enough lead
+-------------------------------------------
+To let the tap forget the input edge before the release, the speed-up capacitor was cut to 250 fF
+with a 1 um long inverter (Wn 6 um, Wp 23 um) and 4 um divider strips, for a tap time constant near
+3 ns. On the release bench the residue fell to 0.02 mV at tt and 0.67 mV at ss_cold, but the turn-on
+came 2.7 ns after IN reached VDD (the first cut leads by 0.92 ns). The inverter's gate and Miller
+capacitance take most of the tap's charge, so a small capacitor gives little lead, and a larger one
+(500 fF) brought the residue back to 10 mV at ss_cold. This tap was not used.
+
+Speed-up capacitor switched off while the switch conducts
+---------------------------------------------------------
+A pMOS (10 um, gate on STATE) was placed between IN and the speed-up capacitor, so the capacitor gave
+the lead only while the switch was off and floated during conduction. The residue fell to -0.05 mV
+at every corner on the release bench, and a 300 fF capacitor across the top resistor removed the lag of
+the inverter's input capacitance. The pMOS passes nothing below |Vtp|, so the lower part of the input
+edge gave no lead, and the turn-on came 0.2 to 1.1 ns late. In the rectify run at tt, 2.0 V peak, the
+input overshot VOUT by about 1 V, the amplitude search moved between 1.5 and 2.4 V, and the run ended
+with VOUT at 0.74 V. A wider pass device (40 um, with a 10 um nMOS gated by the comparator output)
+made the release 8 to 10 ns late, because the capacitor's free plate holds the input level of the
+turn-on and lifts the tap by about 0.1 V when it is reconnected at the release. The switched capacitor
+was left out.
+
+Double release at ff 70 C
+-------------------------
+At ff_hot, 2.0 V peak, the first cut released the P switch twice in one half period (1060.28 ns and
+1065.75 ns). Its release trip lies 125 mV above VDD there, so the switch lets go while current still
+flows, and that current lifts the input back over the 72 mV of hysteresis. The auxiliary resistor was
+shortened from 136 um to 98.5 um for 100 mV of hysteresis, and the switch now releases once per half
+period at ff_hot (release 2.0 ns before the current zero, 20 gate edges).
+
+Smaller inverter with a shorter tap time constant
+-------------------------------------------------
+Halving the comparator inverter (Wn 2 um, Wp 9.2 um) halves its input capacitance, so a 600 fF
+speed-up capacitor gives the same lead with a tap time constant near 5 ns. The residue fell from 16.6
+to 2.6 mV at tt and from 46.8 to 12.0 mV with wcs passives, and the release at tt moved by only 0.3 ns
+between the passive corners. In the rectify run at tt, 2.0 V peak, PCE was 84.25 % and the release
+1.41 ns, but the amplitude search needed nine passes, and at ss_hot and ss_cold the circuit fell into
+the low output state (VOUT/Vpeak 0.57 and 0.56), where the half-size inverter is too slow at the low
+VDD. The full-size inverter was kept.
+
+Low output state at ss 0 C (open)
+---------------------------------
+With 4 um divider strips and 100 mV of hysteresis the circuit runs at tt, ss_hot and ff_hot at 2.0 V
+peak, but at ss_cold the output falls from the precharge into the low state (VOUT/Vpeak 0.59, release
+10.8 ns after the current zero). The first cut held 0.72 there. The release bench puts ss_cold 2.8 ns
+later than tt, most of it from the 55 mV residue of the input edge at the wcs passives.

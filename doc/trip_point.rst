@@ -9,7 +9,7 @@ CORNER=name`` and at every corner, sf and fs included, with ``make trip-corners`
 
 Results
 -------
-Release trip minus VDD at IN, in mV, from ``make trip-corners`` on the netlists of this release
+Release trip minus VDD at IN, in mV, from ``make trip-corners`` on the netlists of this revision
 (schematic):
 
 .. list-table::
@@ -23,38 +23,36 @@ Release trip minus VDD at IN, in mV, from ``make trip-corners`` on the netlists 
      - sf
      - fs
    * - 1.35
-     - 81
-     - 74
-     - 112
-     - 104
-     - 148
-     - 14
-   * - 1.8
-     - 90
-     - 73
-     - 124
-     - 125
-     - 162
-     - 17
-   * - 2.4
-     - 122
+     - 72
+     - 65
+     - 103
      - 95
-     - 163
-     - 172
-     - 206
-     - 39
+     - 140
+     - 4
+   * - 1.8
+     - 77
+     - 60
+     - 112
+     - 113
+     - 150
+     - 4
+   * - 2.4
+     - 106
+     - 77
+     - 147
+     - 156
+     - 190
+     - 22
 
-The hysteresis (turn-on trip minus release trip) is positive at every corner and supply, from 54 mV
-at 1.35 V to 97 mV at 2.4 V, so the auxiliary divider has the intended polarity.
+The hysteresis (turn-on trip minus release trip) is 100 mV at 1.8 V at every corner, so the auxiliary
+divider has the intended polarity.
 
-The release trip is set about 5 % above VDD on purpose. In the rectify run at tt, 2.0 V peak, the
-input falls through VOUT at about 18 mV/ns at the current zero (the coil current's slope there is
-0.68 mA/ns, not the 0.24 mA/ns of a sine, because the series tank leaves strong odd harmonics), and
-the comparator and driver need several nanoseconds. Across corners the trip at IN spans 73 to 125 mV
-at 1.8 V, which is 8 to 34 mV at the tap. That is far outside the 1 mV budget. Most of it is
-temperature (ss_cold against ss_hot), in line with the sizing script's finding that |Vtp| falls
-faster than Vtn with temperature at every length. The skewed corners move the trip by +72 mV (sf) and
--73 mV (fs) at IN, as predicted in the design review.
+The release trip is set about 4 % above VDD on purpose. In the rectify run at tt, 2.0 V peak, the
+input falls through VOUT at about 18 mV/ns at the current zero, and the comparator and driver need
+several nanoseconds. Across the four corners the trip at IN spans 60 to 113 mV at 1.8 V, which is 25 mV
+at the tap, far outside the 1 mV budget. Most of it is temperature (ss_cold against ss_hot), because
+|Vtp| falls faster than Vtn with temperature at every length. The skewed corners move the trip by
++73 mV (sf) and -73 mV (fs) at IN.
 
 Release bench
 -------------
@@ -74,42 +72,93 @@ this revision (schematic):
      - release_ns
      - residue_mv
    * - tt
-     - -0.92
-     - -0.44
-     - 17.1
+     - -1.13
+     - 0.59
+     - 16.6
    * - tt, res and cap wcs
-     - -1.22
-     - 0.90
-     - 47.7
+     - -1.44
+     - 1.88
+     - 46.8
    * - tt, res and cap bcs
-     - -0.42
-     - -1.20
-     - 3.3
+     - -0.60
+     - -0.03
+     - 2.9
    * - ss_cold
-     - -1.08
-     - 2.33
-     - 56.2
+     - -1.31
+     - 3.36
+     - 55.1
    * - ss_hot
-     - -0.63
-     - 0.23
-     - 35.6
+     - -0.91
+     - 1.28
+     - 34.8
    * - ff_hot
-     - -0.26
-     - -10.26
-     - -34.0
+     - -0.44
+     - -3.64
+     - -2.2
    * - sf
-     - -0.67
-     - -4.24
-     - 15.1
+     - -0.87
+     - -2.12
+     - 18.1
    * - fs
-     - -1.17
-     - 1.76
-     - 16.8
+     - -1.38
+     - 2.87
+     - 16.3
 
-The 0.86 pF speed-up capacitor gives the turn-on its lead (the gate falls up to 1.2 ns before IN
+The 0.86 pF speed-up capacitor gives the turn-on its lead (the gate falls up to 1.4 ns before IN
 reaches VDD), but it leaves a residue of the input edge at the tap of 17 mV at tt, 30 ns after the
-edge, which moves with the passive corner by tens of millivolts. This is the edge memory found in the
-design review, and it is still open (see ``doc/failures.rst`` for the compensated tap that was tried).
+edge, which moves with the passive corner by tens of millivolts. The release spans 7 ns over the
+corners, against a window of about 2.4 ns. At ff_hot the comparator no longer releases on the plateau
+(it did with 72 mV of hysteresis, which read as a residue of -34 mV), so its residue is small there.
+The edge memory is still open (see ``doc/failures.rst`` for the taps that were tried).
+
+Whole circuit
+-------------
+``signoff sim signoff/floe_bridge.toml rectify --corner C --samples 0 --at vdd=2.0 -j 1`` on the
+schematic of this revision:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - PCE (%)
+     - VOUT/Vpeak
+     - release (ns)
+     - reverse charge (%)
+     - gate edges
+     - bias (uA)
+   * - tt
+     - 83.69
+     - 0.927
+     - 1.94
+     - 1.84
+     - 20
+     - 75.3
+   * - ss_cold
+     - 54.58
+     - 0.588
+     - 10.92
+     - 24.12
+     - 20
+     - 31.4
+   * - ss_hot
+     - 82.30
+     - 0.902
+     - 2.98
+     - 4.37
+     - 20
+     - 58.2
+   * - ff_hot
+     - 81.28
+     - 0.931
+     - -2.00
+     - 0
+     - 20
+     - 130.9
+
+The release lies inside the 0.5 to 3 ns window at tt and ss_hot. At ff_hot it comes 2 ns before the
+current zero, but the switch releases once per half period, because the 100 mV of hysteresis holds it
+off while the coil current left by the early release lifts the input. At ss_cold the output falls
+from its precharge into the low output state (see ``doc/failures.rst``).
 
 Crossings
 ---------

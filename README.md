@@ -208,10 +208,10 @@ and derives every size with its reason; `make sizes` prints the derivation and w
 | floe_npair | cross-coupled nMOS | 340 um / 0.6 um, 34 fingers | Rn about 10 ohm at VGS = 1.8 V |
 | floe_edgecap | edge capacitors | 2 x 71 um x 71 um cap_cmim per input (15 pF) | slow the input edge to about 0.2 V/ns, within the MIM's largest allowed area |
 | floe_bodybias | cross-gated pMOS | 10 um / 0.5 um | charges the switch n-well within an input transition |
-| floe_driver | four inverters | pMOS 8, 32, 128, 240 um; nMOS 2, 12, 32, 160 um; 0.5 um | taper of four, wide last pMOS for the timed turn-off, wide nMOS for a fast turn-on |
+| floe_driver | four inverters | pMOS 16, 32, 128, 240 um; nMOS 2, 24, 32, 160 um; 0.5 um | taper of four, wide last pMOS for the timed turn-off, stage 1 pMOS and stage 2 nMOS doubled and wide nMOS for a fast turn-on |
 | floe_comparator | inverter | pMOS 18.4 um, nMOS 4 um, 0.5 um | thresholds closest at 0.5 um; about 45 uA at the trip |
-| floe_comparator | main divider | rhigh 1 um x 11.88 um and 10.75 um (34 kohm) | tap time constant about 8 ns; ratio 0.475 puts the release trip 5 % above VDD |
-| floe_comparator | auxiliary divider | rhigh 0.5 um x 136 um from STATE | 4 % of the top conductance, 72 mV of hysteresis at IN at 1.8 V |
+| floe_comparator | main divider | rhigh 4 um x 51.03 um and 46.16 um (34 kohm) | tap time constant about 8 ns; ratio 0.475 puts the release trip about 4 % above VDD; 4 um strips for mismatch |
+| floe_comparator | auxiliary divider | rhigh 0.5 um x 98.54 um from STATE | 5.6 % of the top conductance, 100 mV of hysteresis at IN at 1.8 V, which keeps an early release single |
 | floe_comparator | speed-up capacitor | cap_cmim 24 um x 24 um | the tap follows a fast input edge at 0.9 of its swing |
 | floe_comparator | kick capacitor | cap_cmim 4 um x 4 um from STATE | a 47 mV step at the tap makes both edges regenerative |
 
@@ -243,7 +243,8 @@ These are listed in `signoff/pending` and described in `doc/failures.rst` and
 - **Low output state.** At 1.6 and 1.8 V peak, and at ss 70 C at 2.0 V peak, the circuit ends with
   VOUT near 0.55 Vpeak. Near VDD = 1 V the comparator inverter runs near weak inversion, the release
   comes up to 10 ns late, and the switch conducts back into the coil.
-- **Double release at ff 70 C.** The P switch releases twice in one half period at 2.0 and 2.6 V peak.
+- **Early release at ff 70 C.** The switch releases 2 ns before the current zero at 2.0 V peak, once
+  per half period since the hysteresis was raised to 100 mV; 2.6 V peak has not been run again.
 - **Trip drift.** The release trip moves by 8 to 34 mV at the tap over the four corners, mostly with
   temperature, and by about 35 mV at sf and fs; nothing is trimmed.
 - **Edge residue.** The speed-up capacitor leaves about 12 mV of the input edge at the tap at the
