@@ -168,6 +168,13 @@ flows, and that current lifts the input back over the 72 mV of hysteresis. The a
 shortened from 136 um to 98.5 um for 100 mV of hysteresis, and the switch now releases once per half
 period at ff_hot (release 2.0 ns before the current zero, 20 gate edges).
 
+At 2.6 V peak the double release is still there (1059.70 ns and 1063.76 ns). The release trip at
+ff_hot lies 156 mV above VDD at a VDD of 2.4 V, while the switch current holds IN only about 70 mV
+above VOUT, so the switch lets go with 3 mA flowing. The current lifts IN 350 mV above VOUT, the switch
+turns on again, and the second release comes 0.5 ns after the zero. With 150 mV of hysteresis the two
+releases stayed (1060.60 ns and 1064.76 ns) and the release at tt, 2.0 V peak, moved from 1.94 to
+2.47 ns, so 100 mV was kept. This release needs a trip that tracks the corners, not more hysteresis.
+
 Smaller inverter with a shorter tap time constant
 -------------------------------------------------
 Halving the comparator inverter (Wn 2 um, Wp 9.2 um) halves its input capacitance, so a 600 fF

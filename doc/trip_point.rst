@@ -160,6 +160,14 @@ current zero, but the switch releases once per half period, because the 100 mV o
 off while the coil current left by the early release lifts the input. At ss_cold the output falls
 from its precharge into the low output state (see ``doc/failures.rst``).
 
+With ``--samples 5`` at tt the five mismatch seeds release 1.72 to 2.19 ns after the current zero, with
+PCE 83.61 to 83.73 %, reverse charge 1.77 to 1.98 % and 20 gate edges each. The first cut's 1 um
+strips spread the release from 0.16 to 2.35 ns over 20 seeds.
+
+At tt, 2.6 V peak, PCE is 82.03 %, VOUT/Vpeak 0.940 and the release 0.61 ns after the zero. At tt,
+1.6 V peak, the amplitude search does not settle, as with the first cut. At ff_hot, 2.6 V peak, the P
+switch still releases twice in a half period (see ``doc/failures.rst``).
+
 Crossings
 ---------
 The rectify bench was also run once outside the corners and at sf and fs with ``make crossings``

@@ -244,13 +244,14 @@ These are listed in `signoff/pending` and described in `doc/failures.rst` and
   VOUT near 0.55 Vpeak. Near VDD = 1 V the comparator inverter runs near weak inversion, the release
   comes up to 10 ns late, and the switch conducts back into the coil.
 - **Early release at ff 70 C.** The switch releases 2 ns before the current zero at 2.0 V peak, once
-  per half period since the hysteresis was raised to 100 mV; 2.6 V peak has not been run again.
-- **Trip drift.** The release trip moves by 8 to 34 mV at the tap over the four corners, mostly with
-  temperature, and by about 35 mV at sf and fs; nothing is trimmed.
-- **Edge residue.** The speed-up capacitor leaves about 12 mV of the input edge at the tap at the
-  release, which moves with the passive corner.
-- **Mismatch.** The narrow divider strips give about 10 mV sigma at the tap; one seed of 20 releases
-  0.16 ns after the zero.
+  per half period since the hysteresis was raised to 100 mV. At 2.6 V peak the P switch still
+  releases twice in a half period.
+- **Trip drift.** The release trip spans 28 to 54 mV above the tap's nominal level over the four
+  corners, mostly with temperature, and moves by about 35 mV at sf and fs; nothing is trimmed.
+- **Edge residue.** The speed-up capacitor leaves 17 mV of the input edge at the tap at the release
+  at tt, from 3 mV (bcs passives) to 55 mV (ss_cold).
+- **Mismatch.** The 4 um divider strips give about 2.5 mV sigma at the tap; five seeds at tt release
+  1.72 to 2.19 ns after the zero.
 - **Bias at high amplitude.** The bias current grows with VOUT, to 161 uA at 2.6 V peak at tt (the
   specification bounds it at 2.0 V peak only).
 - **Area.** The four edge capacitors take about 20,000 um2. They are their own cell, floe_edgecap,
