@@ -183,11 +183,13 @@ to 2.6 mV at tt and from 46.8 to 12.0 mV with wcs passives, and the release at t
 between the passive corners. In the rectify run at tt, 2.0 V peak, PCE was 84.25 % and the release
 1.41 ns, but the amplitude search needed nine passes, and at ss_hot and ss_cold the circuit fell into
 the low output state (VOUT/Vpeak 0.57 and 0.56), where the half-size inverter is too slow at the low
-VDD. The full-size inverter was kept.
+VDD. At three quarters of the size (Wn 3 um, Wp 13.8 um, 645 fF) tt gave 84.02 % and 1.18 ns, and ss_hot
+still fell into the low state (0.59). The full-size inverter was kept.
 
 Low output state at ss 0 C (open)
 ---------------------------------
 With 4 um divider strips and 100 mV of hysteresis the circuit runs at tt, ss_hot and ff_hot at 2.0 V
 peak, but at ss_cold the output falls from the precharge into the low state (VOUT/Vpeak 0.59, release
 10.8 ns after the current zero). The first cut held 0.72 there. The release bench puts ss_cold 2.8 ns
-later than tt, most of it from the 55 mV residue of the input edge at the wcs passives.
+later than tt, most of it from the 55 mV residue of the input edge at the wcs passives. A 4 um nMOS
+in driver stage 1, for a faster STATE fall at the release, left ss_cold in the low state (0.58).
