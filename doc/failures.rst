@@ -106,6 +106,14 @@ The STATE column landed on its Metal4 wire with one via array, and the kick capa
 stack sat at the same point with another, so their Via3 merged into shapes of the wrong size (V3.a).
 The kick capacitor is now centred on the STATE wire, and its stack alone makes both connections.
 
+Dummy taps inside the widened strips
+------------------------------------
+When the divider strips were widened to 4 um, DRC found contacts 0.2 um or less from SalBlock
+(Rhi.d). Each dummy's ptap was placed at a fixed offset from the strip's centre line, which cleared a
+0.5 um strip but put the tap inside a 4 um strip's SalBlock. The tap is now placed 1.35 um from the
+strip's edge, and the two auxiliary strips, which had both gone to one end, now stand one on each
+side of the main legs.
+
 Core release bench let go on the plateau
 ----------------------------------------
 The first core release bench drove INP through 300 ohm with only 0.5 V of overdrive, so about

@@ -337,7 +337,7 @@ def divider_block(cell, kit, devices, x, y, columns):
 
     columns maps external nets to the x of their Metal3 column; returns each lower net's track y and strip x."""
     legs = divider_legs(devices)
-    half = legs["aux"]["count"] // 4
+    half = max(1, legs["aux"]["count"] // 4)
     aux = [("aux", index) for index in range(legs["aux"]["count"])]
     order = ([("dummy", 0)] + aux[:half] + [("top", 0), ("bottom", 0)] + aux[half:-half]
              + [("bottom", 1), ("top", 1)] + aux[-half:] + [("dummy", 1)])
@@ -391,7 +391,10 @@ def divider_block(cell, kit, devices, x, y, columns):
     for key in (("dummy", 0), ("dummy", 1)):
         xc, y_low, y_high = heads[key]
         rect(cell, METAL[M1], xc - 0.15, y_low, xc + 0.15, y_high)
-        tap_x = xc - 2.6 if key[1] == 0 else xc + 1.6
+        # offset the tap from the strip's edge, not its centre line, because the PCell's SalBlock
+        # reaches 0.2 um past the body and no tap contact may come within 0.2 um of it (Rhi.d)
+        edge = legs["dummy"]["w"] / 2 + 1.35
+        tap_x = xc - edge - 1.0 if key[1] == 0 else xc + edge
         tap_strip(cell, tap_x, tap_x + 1.0, y + 1.0, substrate=True)
         rect(cell, METAL[M1], min(tap_x + 0.5, xc), y + 1.35, max(tap_x + 0.5, xc), y + 1.65)
     lower = {net: (tracks[("lower", net)], xs) for net, xs in nets["lower"].items()}

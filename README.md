@@ -111,8 +111,8 @@ The two halves are one cell, mirrored about the vertical centre line. From the b
 - The ptap above the nMOS row is tied to VSSP, and it is the only substrate tie of the core, apart
   from the taps of the divider dummies, which are VSSP too. VSSA has no tap.
 - The divider's rhigh strips lie side by side above the rows: the main legs are split in two
-  strips each, placed top, bottom, bottom, top about the middle, and the auxiliary leg (12 strips)
-  fills the rest. A shorted dummy stands at each end.
+  strips each, placed top, bottom, bottom, top about the middle, and the auxiliary leg's two
+  strips stand one on each side of them. A shorted dummy stands at each end, with its own ptap.
 - The speed-up and kick capacitors lie at the outer edge, with their bottom plates (tap) joined on
   Metal5, and the top plates reached on TopMetal1.
 
