@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked
 concrete cases by hand. A second reading of the corrected plan added five more cases (S1 to S5).
 The first whole circuit was then read as netlists and waveforms (F1 to F8), and the gate guard that
-answers F2 was reviewed by hand calculation before it was built (G1 to G6). Each finding is listed
+answers F2 was reviewed by hand calculation before it was built (G1 to G6). That guard was built and
+measured, answered G1 to G6 as listed, and was not kept, because the late release at low VDD stayed
+(``doc/failures.rst``). Each finding is listed
 with its failing case, severity, the fix, and the run or test that covers it. Where the cover is
 still open, the row says so and the item stands in ``signoff/pending``.
 
@@ -126,3 +128,87 @@ still open, the row says so and the item stands in ``signoff/pending``.
        rectify``): 1.05 ns and 0.45 %.
      - ``tests/test_measure_rectify.py`` (an early release on a capacitive input reads 0 %, a known
        late release reads 0.5 x slope x t^2, feedthrough, both orders, garbled input).
+   * - F2
+     - The rectifier has a second, low operating state: at tt, 1.6 V peak, VOUT ends near 0.7 V, and
+       the same appears at ss 70 C, 2.0 V peak, and in cold starts.
+     - high
+     - Open. Attempt 1 (a gate guard in the last driver stage, G1 to G6) and attempt 2 are recorded
+       in ``doc/failures.rst`` with their figures.
+     - startup_margin, cold_start_match, cold_start_state and cold_start_switching at every corner;
+       pce and vout_ratio at ss_cold and ss_hot (pending).
+   * - F3
+     - The cold start at ss_cold read 0.57 us against a precharged run with PCE 29 %.
+     - high
+     - The startup bench prints end_ratio, end_match and end_edges of its last five periods.
+     - cold_start_state (VOUT/Vpeak at least 0.85), cold_start_match and cold_start_switching at
+       every corner.
+   * - F4
+     - The speed-up capacitor leaves 12 to 48 mV of the input edge at the tap at the release.
+     - high
+     - Open. A fully compensated tap removed the residue (-0.1 mV at tt, 6 mV at wcs and bcs) but lost
+       the turn-on lead, and a short tap time constant made the turn-on 2.7 ns late
+       (``doc/failures.rst``).
+     - ``make release`` at every corner and at tt with wcs and bcs passives (``doc/trip_point.rst``);
+       pending (edge_residue).
+   * - F5
+     - The release trip moves 73 to 125 mV at IN over the corners at 1.8 V, and sf and fs move it
+       by +72 and -73 mV.
+     - high
+     - Open. A 1 um inverter reduced the spread (30 to 53 mV at IN over the four corners) but was
+       too slow at turn-on; the kept comparator spans 60 to 113 mV.
+     - ``make trip-corners`` and the release bench (``doc/trip_point.rst``); release_early and
+       release_late at every corner (pending).
+   * - F6
+     - The 1 um divider strips give about 10 mV sigma at the tap.
+     - high
+     - The main divider strips are 4 um wide (about 2.5 mV sigma at the tap).
+     - release_early_mismatch, release_late_mismatch, reverse_charge_mismatch (20 seeds).
+   * - F7
+     - At ff_hot, 2.0 V peak, the P switch releases twice in a half period.
+     - high
+     - The hysteresis is 100 mV at IN, so the early release at ff_hot no longer repeats at 2.0 V
+       peak. At 2.6 V peak it still does, because the release trip lies above the plateau that the
+       switch current holds IN at.
+     - function_corners; single_pulse at 2.6 V peak (pending).
+   * - F8
+     - The four edge capacitors (about 20,000 um2) sat unnamed inside floe_npair.
+     - medium
+     - They are their own cell, floe_edgecap, named in the block diagram, the pin and area tables.
+       Their size was not changed, because 30 pF per input did not help the compensated tap.
+     - rectify runs with floe_edgecap; the area table in the README.
+   * - G1
+     - With the NAND alone, turning guard_n off leaves the gate floating low, and a 10 um guard_p
+       releases no sooner than the comparator below about 1 V.
+     - high
+     - lift_n (20 um / 0.6 um, VDD to the gate, gate on the opposite input) was added. The release
+       below the takeover stayed about 10 ns late, because the inputs do not move before it.
+     - startup_margin on the guard's build (release 10.0 ns at tt, 1.6 V peak); guard not kept.
+   * - G2
+     - At low VDD the chain cannot follow 13.56 MHz, so the switch is either diode-connected or held
+       on.
+     - high
+     - start_second and start_n (4 um / 1 um, gates on COIL) made the switch self-gated. The margin
+       at ss_cold, 0.8 V, went from -748 uA to +1369 uA, but the late release stayed.
+     - startup_margin and the cold start at every corner on the guard's build; guard not kept.
+   * - G3
+     - guard_n at the gate loads it and kicks COIL at every edge.
+     - medium
+     - stage4_n was placed at the gate and guard_n at VSSP, stage 3 made 1.4 times wider.
+     - Guard not kept.
+   * - G4
+     - The guard adds gate charge beyond the 0.20 mW budget.
+     - low
+     - Measured: PCE at tt, 2.0 V peak, fell from 83.7 % to 81.7 % with the NAND and lift, and to
+       79.1 % with the start devices. This is one reason the guard was not kept.
+     - pce, pce_high.
+   * - G5
+     - guard_n and stage4_n at 0.5 um are below the 3.3 V rating length.
+     - low
+     - stage4_n, guard_n and lift_n were 0.6 um long, the start devices 1 um.
+     - Guard not kept.
+   * - G6
+     - A few periods per level show only the starting state.
+     - medium
+     - The margin bench holds each level 14 periods and measures the last five, up from 0 V and down
+       from the settled output.
+     - startup_margin at every corner.

@@ -124,12 +124,27 @@ the switch let go during the plateau and the bench read 5 ns early at ff_hot. Th
 Low output state at low amplitude (open)
 ----------------------------------------
 At 1.6 and 1.8 V peak at tt, and at ss 70 C at 2.0 V peak, the circuit ends in a second state with
-VOUT near 0.55 Vpeak. During the first periods of a run the tank's amplitude is below the precharged
-output, so neither switch conducts and the output sags. Near VDD = 1 V the comparator inverter runs in
-weak inversion, the release comes up to 10 ns late, and the switch conducts back into the coil, which
-drains the output further. The cold start at 1.6 V peak ends in this state too, so its rise time reads
-the whole 12 us. This is the main open fault of the first cut, and the rows that it affects are listed
-in ``signoff/pending``.
+VOUT well below Vpeak. With VDD = VOUT near 1 V the comparator inverter runs near threshold and the
+comparator and driver release about 10 ns after the switch current's zero. Until then the switch holds
+its input at VOUT and the nMOS pair holds the other input at 0 V, so neither input moves, and the
+reverse current grows at about 0.7 mA/ns. Only a faster release decision at low VDD can end it. The
+cold start at 1.6 V peak ends in this state too. On this revision (extracted core, tt, 1.6 V peak,
+``signoff sim ... startup_margin``) the search settles with VOUT at 0.49 V. The rows that it affects are
+listed in ``signoff/pending`` with the attempts below.
+
+Gate guard in the last driver stage (attempt 1, not kept)
+---------------------------------------------------------
+The driver's last stage was made a NAND of the third stage and the switch's own input (stage4_n over
+guard_n, 384 um / 0.6 um each, and a 10 um guard_p), with lift_n (20 um / 0.6 um, VDD to the gate,
+gate on the opposite input) and two weak coil-gated pull-downs (start_n and start_second, 4 um / 1 um)
+that make the switch self-gated while the chain cannot follow 13.56 MHz. It removed the clamp near
+abs(Vtp) and the search's two states, and a cold start ended where the precharged run ends at every
+corner. It did not remove the late release, because the inputs do not move until the switch lets go.
+On the schematic the circuit settled at VOUT/Vpeak 0.555 (tt), 0.542 (ss_cold), 0.538 (ss_hot) and
+0.563 (ff_hot) at 1.6 V peak, and at 0.592 at ss_cold and 0.602 at ss_hot at 2.0 V peak, with
+releases 8.7 to 10.5 ns after the zero. The start devices' crowbar and the stacked last stage cost
+4.6 points of PCE at tt, 2.0 V peak (79.1 % against 83.7 %). The guard was therefore not kept. Its
+review findings G1 to G6 are in ``doc/design_review.rst``.
 
 Compensated tap without enough turn-on lead (open)
 --------------------------------------------------
