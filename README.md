@@ -7,8 +7,9 @@ of the core devices. Each pMOS switch is driven by its own comparator, an invert
 divider with an auxiliary divider and a cap_cmim speed-up capacitor, so the switch opens near the
 current zero instead of conducting back like a diode-connected MOS.
 
-This is the first cut: every block is designed at transistor level. The core is drawn and signed off
-on its own (see Layout), while the whole-circuit rows below still simulate the schematic core.
+Every block is designed at transistor level. The core is drawn, signed off on its own (see Layout),
+and simulated as extracted in the whole-circuit rows, while the nMOS pair and the edge capacitors stay
+schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -124,6 +125,12 @@ The two halves are one cell, mirrored about the vertical centre line. From the b
 | VSSP | Metal4 | the bus over the nMOS row's ptap |
 | VSSA | Metal4 | the bus below the dividers |
 
+The whole-circuit benches simulate the netlist that `signoff extract` writes from the GDS, with the
+fingers of each transistor merged into one instance by `layout/merge_fingers.py` (`make extract`).
+Magic gives every finger its own instance, 214 transistors where the schematic has 26, and a rectify
+run then takes about five times as long. The merged netlist keeps every capacitor, and at tt, 2.0 V
+peak it gave the same figures within 0.01 points of PCE and 0.01 ns of release.
+
 `signoff run signoff/floe_core.toml` checks the drawn core on its own: DRC with the kit's KLayout
 deck, LVS with Magic and netgen, extraction of capacitance only, and its own row on the extracted
 core. `signoff extract signoff/floe_core.toml floe_core` runs the match alone in a few seconds. The
@@ -154,7 +161,7 @@ do all the set-up and work on a fresh clone:
 | command | what it does |
 |---|---|
 | `make rectify` | runs the rectifier at the typical corner, 2.0 V peak, and prints its figures |
-| `make check` | installs pytest if it is missing, runs the unit tests, draws the core (`make layout`), then `signoff run` on `signoff/floe_core.toml` and `signoff/floe_bridge.toml` |
+| `make check` | installs pytest if it is missing, runs the unit tests, draws and extracts the core (`make extract`), then `signoff run` on `signoff/floe_core.toml` and `signoff/floe_bridge.toml` |
 
 `make check` is also what CI runs (`.ci/run`). The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -175,7 +182,8 @@ secant steps from 0.87 Vpeak, each pass starting the output where the last one e
 | bench | what it prints |
 |---|---|
 | `benches/rectify.sp` | output precharged to 0.95 Vpeak, 20 periods, the last 5 measured: pce_pct, vout_ratio, reverse_charge_pct, turnoff_delay_ns (and per switch), release_min_ns, release_max_ns, bias_ua, gate_edges, vpeak_v |
-| `benches/startup.sp` | the same EMF search, then a cold start from 0 V for 12 us: rise_us, peak_voltage_v |
+| `benches/startup.sp` | the same EMF search, then a cold start from 0 V for 12 us: rise_us, peak_voltage_v, and the state of its last five periods: end_ratio (VOUT over Vpeak), end_match (VOUT over the precharged run's), end_edges |
+| `benches/startup_margin.sp` | the EMF of the search, then VOUT held by a source on a staircase from 0 V to the settled output and back, 14 periods a level, the last five measured (`benches/measure_margin.py`): margin_ua, the least output current (switch current less the VDD current) over the load's current below 0.95 of the settled output, with its level and the latest release at the levels from 0.6 V |
 | `benches/trip.sp` | DC trip points of the comparator over VDD 1.35 to 2.4 V (see `doc/trip_point.rst`) |
 | `benches/release.sp` | the comparator's release after an input edge and a ramp, and the tap's residue of the edge |
 
