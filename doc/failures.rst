@@ -193,3 +193,72 @@ peak, but at ss_cold the output falls from the precharge into the low state (VOU
 10.8 ns after the current zero). The first cut held 0.72 there. The release bench puts ss_cold 2.8 ns
 later than tt, most of it from the 55 mV residue of the input edge at the wcs passives. A 4 um nMOS
 in driver stage 1, for a faster STATE fall at the release, left ss_cold in the low state (0.58).
+
+Low output state with a faster release path (open)
+--------------------------------------------------
+Near VDD = 1.1 V at ss 0 C the comparator inverter's input sits below both thresholds (0.69 V and
+0.73 V at L = 0.5 um), and it conducts only about 0.5 uA at its trip. Its output swings only once
+the tap has fallen about 0.3 V below the trip, 3 to 4 ns after the current zero, and the four driver
+stages add about 6.5 ns. The driver was re-tapered for the release edge, cut to two stages, and the
+inverter and the kick capacitor were enlarged. The release was read on ``benches/core_release.sp``
+with the gate and comparator crossings added, at vdd = 1.2 (VOUT 1.116 V), and the release times
+below run from the current zero.
+
+========================================================  =========  ======  ==========  ==========
+Driver stages 1 to 4 (Wp/Wn, um) and comparator           ss_cold    ss_hot  tt, 2.0 V   turn-on
+                                                          1.2 V      1.2 V   (vdd 2.0)   ss_cold
+========================================================  =========  ======  ==========  ==========
+16/2, 32/24, 128/32, 240/160 (main)                       10.84 ns   8.86    -0.06       3.72
+12/12, 48/32, 96/96, 240/160                              7.88       5.96    -0.11       5.23
+16/8, 48/32, 96/96, 240/160, inverter 27.6/6, 28 um cap   8.10       ..      -0.07       4.37
+12/12, 48/32, 96/96, 240/160, 6 um kick capacitor         8.00       ..      ..          5.60
+12/16, 64/32, 96/128, 240/160                             7.44       5.77    -0.10       5.88
+8/16, 64/24, 64/128, 240/160                              6.25       4.96    -0.89       7.47
+two stages, 32/16, 240/160                                9.27       ..      -0.06       4.67
+two stages, 12/16, 120/80                                 6.88       5.20    -0.26       5.58
+two stages, 12/16, 120/80, inverter 36.8/8, 32 um cap     6.52       ..      ..          4.91
+========================================================  =========  ======  ==========  ==========
+
+In the main netlist the comparator output crosses mid-rail 4.3 ns after the zero at ss_cold and 1.2
+V, and with the inverter doubled it still crosses at 4.0 ns. At vdd = 1.4 (VOUT 1.3 V) the release
+comes 7.3 ns after the zero, and 5.5 ns with the doubled inverter and two stages. The fastest
+release path (8/16 at stage 1) doubles the turn-on at low VDD, and tt, 2.0 V peak, then fell into
+the low state (PCE 64.4 %).
+
+The rectify runs (schematic, no mismatch samples, 2.0 V peak) moved single corners both ways:
+
+==============================================  ===========  ===========  ===========  ===========
+Driver                                          ss_cold      ss_hot       tt           ff_hot
+==============================================  ===========  ===========  ===========  ===========
+main                                            54.6 %,      82.3 %,      83.7 %,      81.3 %,
+                                                0.588,       0.902,       0.927,       0.931,
+                                                10.92 ns     2.98 ns      1.94 ns      -2.00 ns
+12/12, 48/32, 96/96, 240/160                    83.0 %,      62.3 %,      83.6 %,      80.5 %,
+                                                0.908,       0.557,       0.931,       0.895,
+                                                3.90 ns      7.54 ns      1.08 ns      -2.72 ns
+two stages, 12/16, 120/80                       not settled  68.3 %,      86.4 %,      ..
+                                                (low)        0.578,       0.932,
+                                                             6.55 ns      1.12 ns
+==============================================  ===========  ===========  ===========  ===========
+
+Each cell gives PCE, VOUT/Vpeak and the release after the current zero. The re-tapered driver's
+ss_cold run also had 7.8 % reverse charge, and at tt, 1.6 V peak, its amplitude search did not
+settle (VOUT moved between 0.33 V and 1.56 V over the ten passes), and nor did the main netlist's.
+The bias current at tt, 2.0 V peak, was 75.3 uA in main, 76.1 uA re-tapered and 76.8 uA with two
+stages. The two-stage driver raised PCE at tt by 2.7 points with about a third of the driver's gate
+area, but neither driver kept ss_hot.
+
+The low state is reached in the first pass of the amplitude search. At the first EMF, 0.87 x Vpeak
+(1.74 V for 2.0 V peak), the output sags from its precharge while the tank builds up and settles
+near 1.18 V at ss_cold (1.24 V at tt). The releases then come about 10 ns late with 4 mA of reverse
+current, and the overshoot after each release lifts the input amplitude to the 2.0 V target, so at
+ss_cold the search stops there. With the EMF held at 2.45 V, the level the high state needs, the
+output climbs from 1.15 V to 1.82 V at ss_cold and ss_hot, and with the EMF held at 1.74 V the main,
+re-tapered and two-stage drivers end between 1.11 V and 1.18 V at ss_cold. Whether a search leaves
+the low state depends on its path, so you should read a single corner that changes state after a
+resize with care.
+
+A release within 3 ns at a VDD of 1.1 to 1.3 V needs about ten times the inverter's current at the
+trip, which the 80 uA bias budget does not allow for an inverter that draws 45 uA at 1.8 V. It needs
+a comparator whose current at the trip does not fall with VDD, such as a current-biased stage, and
+that means new devices and layout. The netlists were left unchanged.
