@@ -130,7 +130,11 @@ its input at VOUT and the nMOS pair holds the other input at 0 V, so neither inp
 reverse current grows at about 0.7 mA/ns. Only a faster release decision at low VDD can end it. The
 cold start at 1.6 V peak ends in this state too. On this revision (extracted core, tt, 1.6 V peak,
 ``signoff sim ... startup_margin``) the search settles with VOUT at 0.49 V. The rows that it affects are
-listed in ``signoff/pending`` with the attempts below.
+listed in ``signoff/pending`` with two attempts, the gate guard below and the faster release path
+further down. A third has not been made. The analysis of the second says that a release within 3 ns
+at a VDD of 1.1 to 1.3 V needs about ten times the inverter's trip current, which the bias budget does
+not allow for an inverter, so the third attempt is a comparator stage whose trip current does not fall
+with VDD.
 
 Gate guard in the last driver stage (attempt 1, not kept)
 ---------------------------------------------------------
@@ -217,8 +221,8 @@ peak, but at ss_cold the output falls from the precharge into the low state (VOU
 later than tt, most of it from the 55 mV residue of the input edge at the wcs passives. A 4 um nMOS
 in driver stage 1, for a faster STATE fall at the release, left ss_cold in the low state (0.58).
 
-Low output state with a faster release path (open)
---------------------------------------------------
+Faster release path at low VDD (attempt 2, not kept)
+----------------------------------------------------
 Near VDD = 1.1 V at ss 0 C the comparator inverter's input sits below both thresholds (0.69 V and
 0.73 V at L = 0.5 um), and it conducts only about 0.5 uA at its trip. Its output swings only once
 the tap has fallen about 0.3 V below the trip, 3 to 4 ns after the current zero, and the four driver
