@@ -61,14 +61,17 @@ release:
 trip-corners:
 	for corner in tt ss_cold ss_hot ff_hot sf fs; do $(PYTHON) benches/run_corner.py benches/trip.sp $$corner || exit 1; done
 
-# Crossings outside the corners: slow and cold, fast and hot at low amplitude, passives against transistors
+# Crossings outside the corners: slow and cold, fast and hot at low amplitude, passives against transistors, skewed
+CROSSINGS = ss_cold:1.6 ff_hot:1.6 ss_cold_bcs:2 ff_hot_wcs:2 sf:2 fs:2
 crossings:
-	$(PYTHON) benches/run_corner.py benches/rectify.sp ss_cold --vdd 1.6
-	$(PYTHON) benches/run_corner.py benches/rectify.sp ff_hot --vdd 1.6
-	$(PYTHON) benches/run_corner.py benches/rectify.sp ss_cold_bcs --vdd 2.0
-	$(PYTHON) benches/run_corner.py benches/rectify.sp ff_hot_wcs --vdd 2.0
-	$(PYTHON) benches/run_corner.py benches/rectify.sp sf --vdd 2.0
-	$(PYTHON) benches/run_corner.py benches/rectify.sp fs --vdd 2.0
+	for crossing in $(CROSSINGS); do \
+		corner=$${crossing%%:*}; amplitude=$${crossing##*:}; \
+		$(PYTHON) benches/run_corner.py benches/rectify.sp $$corner --vdd $$amplitude > /dev/null && \
+		$(PYTHON) benches/measure_rectify.py --target-vpeak $$amplitude build/benches/rectify_$${corner}_$$amplitude/rectify.dat \
+			|| echo "crossings: rectify at $$corner, $$amplitude V peak gave no figures"; \
+	done
+	for corner in ss_cold_bcs ff_hot_wcs; do $(PYTHON) benches/run_corner.py benches/trip.sp $$corner || exit 1; done
+	for corner in ss_cold_bcs ff_hot_wcs; do $(PYTHON) benches/run_corner.py benches/release.sp $$corner || exit 1; done
 
 plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
