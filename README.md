@@ -50,39 +50,52 @@ each be measured. The testbenches tie VDD to VOUT and both grounds to 0 V throug
 
 ## Results
 
-All figures come from the schematic netlists with the estimated wire loads that the core had before
-it was drawn, from
-`signoff run signoff/floe_bridge.toml` (`make check`) on this revision; the mismatch column is the
-range over the 20 fixed seeds at tt. Limits are the specification's, as locked in
-`signoff/floe_bridge.limits.toml`. "no value" means the run did not yield the figure, for the reason
-given in `signoff/pending`.
+Every figure below comes from `signoff run signoff/floe_bridge.toml` on this revision (`make check`,
+which `.ci/run` calls), with the core extracted from its layout (capacitance only, fingers merged) and
+the nMOS pair and edge capacitors schematic with estimated wire loads. The range runs over the four
+corners (tt; ss 0 C and ss 70 C with wcs passives; ff 70 C with bcs) or the 20 mismatch seeds at tt,
+as the row says. Limits are the specification's, as locked in `signoff/floe_bridge.limits.toml`, and
+every row not met stands in `signoff/pending` with its reason.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | mismatch (tt) | status |
-|---|---|---|---|---|---|---|---|
-| PCE at 2.0 V peak | >= 75 % | 83.96 | 75.18 | 56.76 | no value | 83.71 to 84.04 | pending |
-| VOUT / Vpeak at 2.0 V peak | >= 0.85 | 0.931 | 0.720 | 0.550 | no value | 0.925 to 0.931 | pending |
-| turn-off delay, slow corners | <= 3 ns | 1.48 | 7.47 | 10.80 | no value | 1.00 to 2.90 | pending |
-| reverse charge at 2.0 V peak | <= 5 % | 4.53 | 7.54 | 3.68 | no value | 4.18 to 6.12 | pending |
-| cold start at 1.6 V peak | <= 10 us | no value | 0.57 | no value | no value | | pending |
-| bias current at tt | <= 80 uA | 74.99 | | | | 71.9 to 74.9 | met |
-| gate edges at tt | 20 | 20 | | | | 20 | met |
-| gate edges, every corner | 20 | 20 | 20 | 20 | no value | | pending |
-| gate edges at 1.6 and 2.6 V peak | 20 | 2.6 V: 20 | 20 and 20 | 2.6 V: 20 | no value | | pending |
-| model PCE against transistors | <= 3 points | not built | | | | | pending |
-| PCE at 2.0 V peak (stretch) | >= 85 % | 83.96 | | | | | stretch |
-| PCE at 1.6 V peak (stretch) | >= 70 % | no value | 29.01 | no value | no value | | stretch |
+| row | limit | worst (where) | range | status |
+|---|---|---|---|---|
+| PCE at 2.0 V peak | >= 75 % | 82.02 % (ff_hot) | 82.02 to 84.50 % | met |
+| VOUT / Vpeak at 2.0 V peak | >= 0.85 | 0.905 (ss_cold) | 0.905 to 0.929 | met |
+| turn-off delay, slow corners | <= 3 ns | 4.43 ns (ss_cold) | 2.60 to 4.43 ns | pending |
+| reverse charge at 2.0 V peak | <= 5 % | 9.93 % (ss_cold) | 0 to 9.93 % | pending |
+| reverse charge, 20 seeds | <= 5 % | 1.93 % (seed 17) | 0.89 to 1.93 % | met |
+| cold start at 1.6 V peak | <= 10 us | 12 us (ff_hot) | 0.57 to 12 us | pending |
+| bias current at tt | <= 80 uA | 75.14 uA | | met |
+| model PCE against transistors | <= 3 points | not built | | pending |
+| gate edges at tt | 20 | 20 | | met |
+| gate edges, every corner | 20 | 20 | 20 | met |
+| gate edges at 1.6 and 2.6 V peak | 20 | 3 of 8 runs give no value | | pending |
+| PCE at 2.0 V peak, tt (stretch) | >= 85 % | 84.50 % | | stretch, missed |
+| PCE at 1.6 V peak (stretch) | >= 70 % | no value | | stretch |
 
-The project adds rows of its own for the release window and the cold-start overshoot:
+The project adds rows of its own for the release window, the mismatch run, the cold start's overshoot
+and the single operating state:
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | mismatch (tt) | status |
-|---|---|---|---|---|---|---|---|
-| earliest release after the current zero | >= 0.5 ns | 1.48 | 7.47 | 10.78 | no value | 0.155 to 2.35 | pending |
-| latest release after the current zero | <= 3 ns | 1.48 | 7.47 | 10.80 | no value | 1.00 to 2.90 | corners pending, mismatch met |
-| gate edges across the mismatch run | 20 | | | | | 20 | met |
-| highest device voltage, cold start at 2.6 V peak | <= 3.3 V | 2.879 | 2.828 | 2.785 | 2.857 | | met |
+| row | limit | worst (where) | range | status |
+|---|---|---|---|---|
+| earliest release after the switch-current zero | >= 0.5 ns | -2.06 ns (ff_hot) | -2.06 to 4.43 ns | pending |
+| latest release after the switch-current zero | <= 3 ns | 4.43 ns (ss_cold) | -2.06 to 4.43 ns | pending |
+| earliest release, 20 seeds | >= 0.5 ns | 1.24 ns (seed 4) | 1.24 to 1.82 ns | met |
+| latest release, 20 seeds | <= 3 ns | 2.14 ns (seed 17) | 1.42 to 2.14 ns | met |
+| gate edges, 20 seeds | 20 | 20 | 20 | met |
+| highest device voltage, cold start at 2.6 V peak | <= 3.3 V | 2.885 V (tt) | 2.757 to 2.885 V | met |
+| start-up margin at 1.6 V peak | >= 0 uA | -470 uA (ff_hot) | -470 to +402 uA | pending |
+| cold start's ending VOUT over the precharged run's | 0.97 to 1.03 | 2.53 (ss_hot) | 0.62 to 2.53 | pending |
+| cold start's ending VOUT / Vpeak | >= 0.85 | 0.379 (ff_hot) | 0.379 to 0.704 | pending |
+| cold start's ending gate edges | 20 | 11 (ff_hot) | 11 to 20 | pending |
 
-At tt the PCE stays near 83 % from 2.0 to 2.6 V peak; the sweep below is `make plots` (schematic,
-tt). At 1.6 and 1.8 V peak the amplitude search does not settle (see Known open faults).
+The core on its own (`signoff run signoff/floe_core.toml`) passes DRC, LVS and its own row (see
+Layout). At 2.0 V peak the rectifier now meets its efficiency and output rows at every corner. What
+is still open is the release timing at the slow and fast corners (F4, F5) and the low output state at
+1.6 V peak (F2), which every cold start at 1.6 V peak ends in.
+
+The plots below are from the first cut (`make plots`, schematic, tt) and have not been made again on
+this revision.
 
 ![PCE against amplitude](doc/pce_vs_amplitude.png)
 
@@ -141,16 +154,21 @@ from the current zero to the switch gate at mid-rail. A planted fault draws the 
 
 | figure | value |
 |---|---|
-| size | 186.7 um x 64.0 um |
-| area | 11,954 um2 |
-| extracted wiring capacitance | 675 fF in all (per half: gate_p 111 fF, tap 24 fF, INP 71 fF; VOUT 106 fF) |
-| release after the current zero, ss_cold, extracted | -0.02 ns (limit 3 ns) |
-| run time of DRC, LVS, extraction, row, fault | 6 s, 2 s, 2 s, 44 s, 5 s (49 s in all) |
+| size | 188.9 um x 102.0 um |
+| area | 19,266 um2 |
+| extracted wiring capacitance | 806 fF in all |
+| release after the current zero, ss_cold, extracted | 0.11 ns (limit 3 ns) |
 
-The release figure is negative: in this bench the switch gate crosses mid-rail 0.02 ns before the
-current zero. The bench is no stand-in for the coil, since on the schematic at tt it gives -0.92 ns,
-where the whole-circuit rectify run gave 1.48 ns. The early side of the release is judged on the
-whole circuit by the release_early row.
+These figures are from `signoff run signoff/floe_core.toml` on this revision. The core's row bench is
+no stand-in for the coil: on the schematic at tt it gave -0.92 ns on the first cut, where the
+whole-circuit rectify run gave 1.48 ns. The early side of the release is judged on the whole circuit
+by the release_early row.
+
+| block | where | area |
+|---|---|---|
+| floe_core (both comparators, drivers, body-bias pairs and switches) | drawn | 19,266 um2 |
+| floe_edgecap (four 71 um x 71 um cap_cmim) | schematic | about 20,200 um2 of MIM |
+| floe_npair (two 340 um x 0.6 um nMOS) | schematic | not drawn |
 
 ## Running it
 
@@ -245,25 +263,23 @@ findings with their cover in `doc/design_review.rst`.
 
 ## Known open faults
 
-These are listed in `signoff/pending` and described in `doc/failures.rst` and
-`doc/trip_point.rst`:
+These are listed in `signoff/pending` and described in `doc/failures.rst`, `doc/trip_point.rst` and
+`doc/crossings.rst`:
 
-- **Low output state.** At 1.6 and 1.8 V peak, and at ss 70 C at 2.0 V peak, the circuit ends with
-  VOUT near 0.55 Vpeak. Near VDD = 1 V the comparator inverter runs near weak inversion, the release
-  comes up to 10 ns late, and the switch conducts back into the coil.
-- **Early release at ff 70 C.** The switch releases 2 ns before the current zero at 2.0 V peak, once
-  per half period since the hysteresis was raised to 100 mV. At 2.6 V peak the P switch still
-  releases twice in a half period.
-- **Trip drift.** The release trip spans 28 to 54 mV above the tap's nominal level over the four
-  corners, mostly with temperature, and moves by about 35 mV at sf and fs; nothing is trimmed.
-- **Edge residue.** The speed-up capacitor leaves 17 mV of the input edge at the tap at the release
-  at tt, from 3 mV (bcs passives) to 55 mV (ss_cold).
-- **Mismatch.** The 4 um divider strips give about 2.5 mV sigma at the tap; five seeds at tt release
-  1.72 to 2.19 ns after the zero.
+- **Low output state.** At 1.6 V peak at every corner, and at the crossings ss 0 C with bcs passives
+  and ff 70 C at 1.6 V peak, the circuit ends with VOUT between 0.3 and 0.7 Vpeak. Near VDD = 1.1 V
+  the comparator inverter conducts only about 0.5 uA at its trip, so the release comes about 10 ns
+  after the current zero, and until then the switch carries the reverse current. A gate guard in the
+  driver's last stage and a faster release path were tried and not kept.
+- **Release at the slow and fast corners.** At ss 0 C the release comes 4.4 ns after the zero, mostly
+  from the speed-up capacitor's edge residue with wcs passives, and at ff 70 C 2.1 ns before it, from
+  the trip's drift with temperature. At ff 70 C and 2.6 V peak the P switch releases twice.
+- **Trip drift and skew.** The release trip lies 60 to 113 mV above VDD at IN over the four corners at
+  1.8 V, and sf and fs move it by +73 and -73 mV against tt; nothing is trimmed.
+- **Edge residue.** The speed-up capacitor leaves 17 mV of the input edge at the tap at the release at
+  tt, from 3 mV (bcs passives) to 55 mV (ss_cold).
 - **Bias at high amplitude.** The bias current grows with VOUT, to 161 uA at 2.6 V peak at tt (the
   specification bounds it at 2.0 V peak only).
-- **Area.** The four edge capacitors take about 20,000 um2. They are their own cell, floe_edgecap,
-  which stays outside the drawn core with floe_npair.
 
 ## CPU time
 
