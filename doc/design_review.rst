@@ -46,8 +46,9 @@ still open, the row says so and the item stands in ``signoff/pending``.
      - high
      - Every bulk, ptap and rhigh body of the core is on VSSP; VSSA carries only divider bottoms and
        comparator nMOS sources.
-     - Every nMOS bulk and rhigh body in ``netlist/`` was checked to be on VSSP (VSUB); LVS of the
-       drawn core is not built yet (pending).
+     - Every nMOS bulk and rhigh body in ``netlist/`` was checked to be on VSSP (VSUB); the drawn core
+       matches its schematic in LVS with VSSA and VSSP apart (``signoff run signoff/floe_core.toml``),
+       and bias_current reads 75.1 uA on the extracted core.
    * - R5
      - At start-up and at 1.6 V peak the comparator runs near Vtn + abs(Vtp).
      - high
