@@ -69,7 +69,7 @@ every row not met stands in `signoff/pending` with its reason.
 | model PCE against transistors | <= 3 points | not built | | pending |
 | gate edges at tt | 20 | 20 | | met |
 | gate edges, every corner | 20 | 20 | 20 | met |
-| gate edges at 1.6 and 2.6 V peak | 20 | 3 of 8 runs give no value | | pending |
+| gate edges at 1.6 and 2.6 V peak | 20 | 3 of 8 runs give no value | 20 in the other five | pending |
 | PCE at 2.0 V peak, tt (stretch) | >= 85 % | 84.50 % | | stretch, missed |
 | PCE at 1.6 V peak (stretch) | >= 70 % | no value | | stretch |
 
@@ -283,11 +283,11 @@ These are listed in `signoff/pending` and described in `doc/failures.rst`, `doc/
 
 ## CPU time
 
-The first whole-circuit rectify run (three EMF passes of 13 periods each at tt) took 103 s of CPU on
-one thread. A rectify pass of 20 periods now takes about 15 to 20 s, and a search settles in 3 to 6
-passes, so a rectify run takes 1 to 2 minutes and a cold start about 3 minutes. The whole
-`signoff run`, with 20 mismatch seeds, 4 corners at three amplitudes, 8 cold starts and the planted
-fault, took 12.5 minutes on 8 cores (73 CPU minutes) on this revision.
+A rectify run on the extracted core with merged fingers takes about 1.4 CPU minutes at tt, 2.0 V peak
+(6.9 minutes with Magic's unmerged netlist), and a start-up margin run about 6 minutes. `.ci/run` on a
+clean clone with an empty HOME took 21 minutes on 8 cores on this revision: the unit tests, drawing
+and extracting the core, `signoff run signoff/floe_core.toml` (under a minute) and `signoff run
+signoff/floe_bridge.toml` (12 minutes of spec runs and 3 minutes of planted faults).
 
 ## Reference
 
