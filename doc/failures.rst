@@ -177,7 +177,7 @@ capacitance take most of the tap's charge, so a small capacitor gives little lea
 Speed-up capacitor switched off while the switch conducts
 ---------------------------------------------------------
 A pMOS (10 um, gate on STATE) was placed between IN and the speed-up capacitor, so the capacitor gave
-the lead only while the switch was off and floated during conduction. The residue fell to -0.05 mV
+the phase lead only while the switch was off and floated during conduction. The residue fell to -0.05 mV
 at every corner on the release bench, and a 300 fF capacitor across the top resistor removed the lag of
 the inverter's input capacitance. The pMOS passes nothing below |Vtp|, so the lower part of the input
 edge gave no lead, and the turn-on came 0.2 to 1.1 ns late. In the rectify run at tt, 2.0 V peak, the
