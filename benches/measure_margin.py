@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure_rectify import MeasureError, crossings, current_zero, format_value, window_mean  # noqa: E402
+from measure_rectify import MeasureError, crossings, current_zero, format_value, read_waveform, window_mean  # noqa: E402
 
 COLUMNS = ("time", "vin_p", "vin_n", "vout", "iswitch", "isupply", "gate_p", "gate_n")
 FREQUENCY_HZ = 13.56e6
@@ -21,26 +21,6 @@ WINDOW_NS = (0.5, 3.0)
 
 def note(message):
     print(f"measure_margin: {message}", file=sys.stderr)
-
-
-def read_waveform(path):
-    try:
-        with open(path, encoding="ascii", errors="replace") as handle:
-            names = handle.readline().split()
-            data = np.loadtxt(handle)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    names = [name.lower() for name in names]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise MeasureError(f"{path}: missing column(s) {', '.join(missing)}")
-    if data.ndim != 2 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds no usable waveform data")
-
-    # keep the last of repeated time points
-    keep = np.append(np.diff(data[:, 0]) > 0, True)
-    data = data[keep]
-    return {name: data[:, names.index(name)] for name in COLUMNS}
 
 
 def releases(t, gate, level, current, start, end, period):
@@ -119,7 +99,7 @@ def main(argv=None):
     parser.add_argument("--load-ohm", type=float, default=1000.0, help="load resistance RL in ohms")
     args = parser.parse_args(argv)
     try:
-        wave = read_waveform(args.file)
+        wave = read_waveform(args.file, COLUMNS)
         note(f"read {wave['time'].size} points from {args.file}")
         rows = measure_levels(wave, args.load_ohm)
         figures = summarize(rows)

@@ -21,7 +21,7 @@ def note(message):
     print(f"measure_rectify: {message}", file=sys.stderr)
 
 
-def read_waveform(path):
+def read_waveform(path, columns=COLUMNS):
     try:
         with open(path, encoding="ascii", errors="replace") as handle:
             lines = handle.read().splitlines()
@@ -39,7 +39,7 @@ def read_waveform(path):
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise MeasureError(f"{path}: column(s) {', '.join(repeated)} appear more than once")
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise MeasureError(f"{path}: missing column(s) {', '.join(missing)}")
     if len(body) < 2:
