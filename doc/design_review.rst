@@ -6,7 +6,10 @@ concrete cases by hand. A second reading of the corrected plan added five more c
 The first whole circuit was then read as netlists and waveforms (F1 to F8), and the gate guard that
 answers F2 was reviewed by hand calculation before it was built (G1 to G6). That guard was built and
 measured, answered G1 to G6 as listed, and was not kept, because the late release at low VDD stayed
-(``doc/failures.rst``). Each finding is listed
+(``doc/failures.rst``). A third answer to F2, a passive gate drive below a supply-ready threshold, was
+reviewed by one reviewer with only the specification, the plan and the change, from hand calculation
+and DC runs of single kit devices (H1 to H5). It was probed with a behavioural not-ready level and not
+built. Each finding is listed
 with its failing case, severity, the fix, and the run or test that covers it. Where the cover is
 still open, the row says so and the item stands in ``signoff/pending``.
 
@@ -133,8 +136,11 @@ still open, the row says so and the item stands in ``signoff/pending``.
      - The rectifier has a second, low operating state: at tt, 1.6 V peak, VOUT ends near 0.7 V, and
        the same appears at ss 70 C, 2.0 V peak, and in cold starts.
      - high
-     - Open. Attempt 1 (a gate guard in the last driver stage, G1 to G6) and attempt 2 are recorded
-       in ``doc/failures.rst`` with their figures.
+     - Open after three attempts: a gate guard in the last driver stage (G1 to G6), a faster
+       release path, and a passive gate drive below a supply-ready threshold (H1 to H5), each in
+       ``doc/failures.rst`` with its figures. Extrapolated from the release bench (10.8 ns at VDD
+       1.2 V and 7.3 ns at 1.4 V, ss 0 C), the inverter comparator releases within 3 ns only above
+       about 1.63 V there, while the normal state at 1.6 V peak gives about 1.49 V of VDD.
      - startup_margin, cold_start_match, cold_start_state and cold_start_switching at every corner;
        pce and vout_ratio at ss_cold and ss_hot (pending).
    * - F3
@@ -213,3 +219,45 @@ still open, the row says so and the item stands in ``signoff/pending``.
      - The margin bench holds each level 14 periods and measures the last five, up from 0 V and down
        from the settled output.
      - startup_margin at every corner.
+   * - H1
+     - The passive state gives VOUT about 0.846 Vpeak and the active state 0.905 or more, so any
+       amplitude between V_F/0.905 and V_R/0.846 has two stable states even without hysteresis. At
+       tt, 1.65 V peak, a cold start settles passive at 1.40 V, below V_R = 1.45 V, while a
+       precharged run stays active at 1.49 V, above V_F = 1.35 V. The band covers about 1.60 to
+       1.71 V peak at tt and 1.66 to 1.89 V peak at ss 0 C.
+     - high
+     - None within the change. The handover would need V_R below about 1.32 V at every corner,
+       which at ss 0 C lies below Vtn + abs(Vtp) = 1.43 V. The change was not built.
+     - Probe with an ideal 1.45 V not-ready level (``doc/failures.rst``): tt, 1.6 V peak, ended at
+       0.616 Vpeak and ff_hot at 0.665.
+   * - H2
+     - The proposed hysteresis, a READY-gated device shorting part of the detector's resistor,
+       raises the threshold once the supply is ready, which is negative feedback: between 1.45 and
+       1.55 V at tt NOTREADY would oscillate or sit at mid-rail.
+     - high
+     - The shorting device would have to be gated by NOTREADY. Not built.
+     - Review only; the change was not built.
+   * - H3
+     - At ss 0 C no threshold meets both ends. The comparator is within its window only above
+       about 1.63 V, while a ready threshold above 1.73 V would leave 2.0 V peak passive at 68.9 %
+       PCE and 0.840 VOUT/Vpeak, below the pce and vout_ratio limits.
+     - high
+     - None within the inverter comparator. This is the analysis that keeps the low-state rows
+       pending.
+     - Probe at ss 0 C, 2.0 V peak, with the 1.45 V level: PCE 82.6 %, release 4.8 to 6.1 ns after
+       the zero and 11.5 % reverse charge.
+   * - H4
+     - In the forced state the 160 um stage-4 nMOS, source on the opposite input, beats a 10 um
+       lift. At ss 0 C, VDD 1.35 V, own input 0.1 V and opposite input 0.2 to 0.4 V, the switch gate
+       sits 0.1 V above the opposite input and the switch conducts 0.6 to 2.0 mA back.
+     - medium
+     - A series nMOS gated by the switch's own input in the stage-4 return. Not built.
+     - Review only; the change was not built.
+   * - H5
+     - A 2 um / 0.5 um force nMOS on the comparator output loses to the inverter's pMOS in the low
+       half period and draws about 0.1 mA per side from VDD to VSSA.
+     - medium
+     - None kept. Forcing the output in a probe confirmed it: with a 2 um force the passive state
+       reached 0.846 Vpeak at ss 0 C, 1.6 V peak, but PCE fell from 75.9 % (passive pair) to 67.9 %
+       with 161 uA from VSSA; a 1 um / 2 um force did not hold the output at all.
+     - Probe runs in ``doc/failures.rst``.

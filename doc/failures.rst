@@ -130,11 +130,12 @@ its input at VOUT and the nMOS pair holds the other input at 0 V, so neither inp
 reverse current grows at about 0.7 mA/ns. Only a faster release decision at low VDD can end it. The
 cold start at 1.6 V peak ends in this state too. On this revision (extracted core, tt, 1.6 V peak,
 ``signoff sim ... startup_margin``) the search settles with VOUT at 0.49 V. The rows that it affects are
-listed in ``signoff/pending`` with two attempts, the gate guard below and the faster release path
-further down. A third has not been made. The analysis of the second says that a release within 3 ns
-at a VDD of 1.1 to 1.3 V needs about ten times the inverter's trip current, which the bias budget does
-not allow for an inverter, so the third attempt is a comparator stage whose trip current does not fall
-with VDD.
+listed in ``signoff/pending`` with three attempts, the gate guard, the faster release path and the
+passive drive below a supply-ready threshold, each below. The analysis of the second says that a
+release within 3 ns at a VDD of 1.1 to 1.3 V needs about ten times the inverter's trip current, which
+the bias budget does not allow for an inverter. A stage whose trip current does not fall with VDD would
+no longer be the inverter comparator that the specification names, so the third attempt kept the
+comparator and took it out of control below a supply threshold instead.
 
 Gate guard in the last driver stage (attempt 1, not kept)
 ---------------------------------------------------------
@@ -179,7 +180,7 @@ Speed-up capacitor switched off while the switch conducts
 A pMOS (10 um, gate on STATE) was placed between IN and the speed-up capacitor, so the capacitor gave
 the phase lead only while the switch was off and floated during conduction. The residue fell to -0.05 mV
 at every corner on the release bench, and a 300 fF capacitor across the top resistor removed the lag of
-the inverter's input capacitance. The pMOS passes nothing below |Vtp|, so the lower part of the input
+the inverter's input capacitance. The pMOS passes nothing below abs(Vtp), so the lower part of the input
 edge gave no lead, and the turn-on came 0.2 to 1.1 ns late. In the rectify run at tt, 2.0 V peak, the
 input overshot VOUT by about 1 V, the amplitude search moved between 1.5 and 2.4 V, and the run ended
 with VOUT at 0.74 V. A wider pass device (40 um, with a 10 um nMOS gated by the comparator output)
@@ -289,3 +290,54 @@ A release within 3 ns at a VDD of 1.1 to 1.3 V needs about ten times the inverte
 trip, which the 80 uA bias budget does not allow for an inverter that draws 45 uA at 1.8 V. It needs
 a comparator whose current at the trip does not fall with VDD, such as a current-biased stage, and
 that means new devices and layout. The netlists were left unchanged.
+
+Passive drive below a supply-ready threshold (attempt 3, not kept)
+------------------------------------------------------------------
+The same tank, load, nMOS pair, edge capacitors and switches wired as a passive cross-coupled pair
+(each switch gate on the opposite input, no comparator in control) settle as follows from the amplitude
+search (schematic, ``benches/run_corner.py`` and ``benches/measure_rectify.py``):
+
+==================  ==========  =======  ====================
+Corner, Vpeak       VOUT/Vpeak  PCE      Release after zero
+==================  ==========  =======  ====================
+tt, 1.6 V           0.846       73.5 %   8.4 ns
+ss_cold, 1.6 V      0.848       75.9 %   8.1 ns
+ss_cold, 2.0 V      0.840       68.9 %   10.2 ns
+ff_hot, 2.0 V       0.836       62.7 %   10.8 ns
+==================  ==========  =======  ====================
+
+The change proposed a detector (a pMOS diode and rhigh to VSSA, sensed by an nMOS against a weak
+pull-up, threshold near Vtn + abs(Vtp) + Vov, about 1.45 V at tt) whose NOTREADY output held each
+comparator output low through a force nMOS. Each driver's stage-4 nMOS returned to the opposite input
+instead of VSSP, so that a forced chain makes the switch gate follow the opposite input, and a 10 um
+lift pMOS (VDD to the gate, gate on the switch's own input) turned the switch off while its input was
+the lower one. Its review (H1 to H5 in ``doc/design_review.rst``) showed that the two modes still give
+two stable states over a band of amplitudes, that at ss 0 C no threshold both reaches the passive
+state's output at 2.0 V peak and keeps the comparator within its window, and that the proposed
+hysteresis had the wrong sign.
+
+A copy of the netlists with the stage-4 return, the lift and the force device, and a behavioural
+not-ready level in place of the detector, was run at a few corners to check the review. It is not
+kept.
+
+===========================================  ==================  ==================  ================
+Not-ready level                              ss_cold, 1.6 V      tt, 2.0 V           other
+===========================================  ==================  ==================  ================
+never asserted                               0.310, 31.6 %       0.928, 83.8 %,
+                                                                 2.0 to 2.5 ns
+always asserted, 2 um / 0.5 um force         0.846, 67.9 %,      0.836, 56.0 %,
+                                             161 uA              354 uA
+below 1.45 V (filtered), 1 um / 2 um force   0.309, 31.6 %       0.928, 83.8 %       tt 1.6 V: 0.616;
+                                                                                     ff_hot 1.6 V:
+                                                                                     0.665; ss_cold
+                                                                                     2.0 V: 0.902,
+                                                                                     4.8 to 6.1 ns
+===========================================  ==================  ==================  ================
+
+Each cell gives VOUT/Vpeak, PCE, and where noted the release after the zero or the VSSA current. The
+stage-4 return and the lift cost nothing at tt, 2.0 V peak (83.7 % before). Forced through a 2 um
+device the chain does run as a passive pair, but the force fights the inverter's pMOS in every low half
+period, and PCE falls eight points below the plain passive pair. A weak force does not hold the output
+at all, and the circuit stays in the low state. The change was not built, and the netlists were left
+unchanged. A release in the window at 1.6 V peak and ss 0 C needs a comparator that works near a VDD of
+1.4 V, which an inverter of sg13_hv devices does not do.

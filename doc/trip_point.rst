@@ -51,7 +51,7 @@ The release trip is set about 4 % above VDD on purpose. In the rectify run at tt
 input falls through VOUT at about 18 mV/ns at the current zero, and the comparator and driver need
 several nanoseconds. Across the four corners the trip at IN spans 60 to 113 mV at 1.8 V, which is 25 mV
 at the tap, far outside the 1 mV budget. Most of it is temperature (ss_cold against ss_hot), because
-|Vtp| falls faster than Vtn with temperature at every length. The skewed corners move the trip by
+abs(Vtp) falls faster than Vtn with temperature at every length. The skewed corners move the trip by
 +73 mV (sf) and -73 mV (fs) at IN.
 
 Release bench

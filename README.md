@@ -270,10 +270,14 @@ These are listed in `signoff/pending` and described in `doc/failures.rst`, `doc/
   and ff 70 C at 1.6 V peak, the circuit ends with VOUT between 0.3 and 0.7 Vpeak. Near VDD = 1.1 V
   the comparator inverter conducts only about 0.5 uA at its trip, so the release comes about 10 ns
   after the current zero, and until then the switch carries the reverse current. A gate guard in the
-  driver's last stage and a faster release path were tried and not kept.
+  driver's last stage, a faster release path and a passive gate drive below a supply-ready threshold
+  were tried and not kept. Extrapolated from the release bench, the inverter comparator releases
+  within 3 ns at ss 0 C only above about 1.63 V of VDD, while 1.6 V peak gives about 1.49 V in the
+  normal state, so these rows stay open with their best figures.
 - **Release at the slow and fast corners.** At ss 0 C the release comes 4.4 ns after the zero, mostly
-  from the speed-up capacitor's edge residue with wcs passives, and at ff 70 C 2.1 ns before it, from
-  the trip's drift with temperature. At ff 70 C and 2.6 V peak the P switch releases twice.
+  from the speed-up capacitor's edge residue with wcs passives, and at ff 70 C 2.1 ns before it, most
+  of it from the bcs passives (with wcs passives ff 70 C releases 1.8 to 2.8 ns after the zero). At
+  ff 70 C and 2.6 V peak the P switch releases twice.
 - **Trip drift and skew.** The release trip lies 60 to 113 mV above VDD at IN over the four corners at
   1.8 V, and sf and fs move it by +73 and -73 mV against tt; nothing is trimmed.
 - **Edge residue.** The speed-up capacitor leaves 17 mV of the input edge at the tap at the release at
