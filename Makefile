@@ -36,8 +36,9 @@ extract: layout
 layout-picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/floe_core.gds doc/floe_core_layout.png
 
-# Sizing tables (ngspice sweeps, a few minutes) and the derivation alone
+# Device tables (ngspice sweeps, a few minutes), the checks at the chosen sizes, and the derivation alone
 tables:
+	$(PYTHON) design/characterise.py
 	$(PYTHON) design/size.py
 
 sizes:

@@ -223,9 +223,11 @@ of one switch.
 
 ## Sizing
 
-`design/size.py` builds gm/ID, threshold, switch, delay, trip-point, mismatch and rhigh tables by
-ngspice sweeps at tt 27 C, ss 0 C, ss 70 C and ff 70 C (committed in `design/tables/`, generated),
-and derives every size with its reason; `make sizes` prints the derivation and writes
+`design/characterise.py` builds gm/ID, threshold, switch, delay, trip-point, mismatch and rhigh
+tables by ngspice sweeps at tt 27 C, ss 0 C, ss 70 C and ff 70 C (committed in `design/tables/`,
+generated). `design/size.py` derives every size with its reason from those tables, one function per
+block, and checks the comparator at the chosen sizes by Monte Carlo and release ramps. `make tables`
+runs both, and `make sizes` prints the derivation from the committed tables and writes
 `design/sizes.json`. `tests/test_sizes.py` checks that the netlists use those sizes. The main choices:
 
 | block | device | size | reason |
