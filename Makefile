@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 PYTHON ?= python3
 AT = $(if $(VDD),--at vdd=$(VDD),)
 
-.PHONY: all check test layout extract layout-picture signoff tables sizes rectify startup trip trip-corners release crossings plots clean
+.PHONY: all check test layout extract layout-picture signoff tables sizes rectify startup trip trip-corners release crossings plots sweep clean
 
 all: check
 
@@ -74,9 +74,15 @@ crossings:
 	for corner in ss_cold_bcs ff_hot_wcs; do $(PYTHON) benches/run_corner.py benches/trip.sp $$corner || exit 1; done
 	for corner in ss_cold_bcs ff_hot_wcs; do $(PYTHON) benches/run_corner.py benches/release.sp $$corner || exit 1; done
 
-plots:
+# Datasheet plots from the extracted core at tt (switching, cold start)
+plots: extract
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) doc/plots.py
+
+# Model and transistors from 1.6 to 2.6 V peak at tt, ss_cold and ff_hot, recorded in doc/sweep.rst (about an hour of CPU)
+sweep: extract
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	$(PYTHON) doc/sweep.py
 
 clean:
 	rm -rf build

@@ -27,6 +27,11 @@ alterparam vout_start = 0
 reset
 tran 50p 12u 0 100p
 
+* write the output's rise for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(VOUT)
+
 * take the rise as the time spent below 90 %, so an output that never gets there reads the whole 12 us
 let below = v(VOUT) lt $vout_90
 let time_below = integ(below)

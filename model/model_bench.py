@@ -25,7 +25,7 @@ BIAS_GRID = tuple(round(0.05 * step, 2) for step in range(24))
 OUTPUT_RATIO = 0.93
 GATE_ON = 0.2
 LEAKAGE = 0.05e-6
-PARALLEL = 2
+PARALLEL = 1
 LOG_ERRORS = ("Error", "error:", "Timestep too small", "failed!")
 
 SWITCH_FIGURES = ("switch_p_ohm", "switch_n_ohm", "pair_p_ohm", "pair_n_ohm", "gate_p_on", "gate_n_on")
@@ -337,8 +337,10 @@ def block_figures(blocks, vout):
         "block_vdd_v": blocks.vdd_v[index],
         "switch_p_ohm": blocks.switch_p_ohm[index],
         "switch_n_ohm": blocks.switch_n_ohm[index],
+        "switch_ohm": worst((blocks.switch_p_ohm[index], blocks.switch_n_ohm[index])),
         "pair_p_ohm": blocks.pair_p_ohm[index],
         "pair_n_ohm": blocks.pair_n_ohm[index],
+        "pair_ohm": worst((blocks.pair_p_ohm[index], blocks.pair_n_ohm[index])),
         "release_ns": blocks.release_ns[index],
         "turnon_ns": blocks.turnon_ns[index],
         "bias_at_vdd_ua": blocks.bias_ua[index][unity],
@@ -360,7 +362,7 @@ def main():
         settings["folder"].mkdir(parents=True, exist_ok=True)
         note(f"corner {corner}, {vpeak:g} V peak, runs in {settings['folder']}")
 
-        # Start the rectify run first, since it is the longest, then the blocks two at a time
+        # Start the rectify run first, since it is the longest, then the blocks one at a time
         runner = Runner(settings)
         pool = ThreadPoolExecutor(max_workers=PARALLEL)
         try:
