@@ -341,3 +341,13 @@ period, and PCE falls eight points below the plain passive pair. A weak force do
 at all, and the circuit stays in the low state. The change was not built, and the netlists were left
 unchanged. A release in the window at 1.6 V peak and ss 0 C needs a comparator that works near a VDD of
 1.4 V, which an inverter of sg13_hv devices does not do.
+
+Model refused a narrow pair device
+----------------------------------
+With the P-side pair device planted 34 um wide, the model bench stopped with "pair_p_ohm gives a
+threshold of -0.070 V". The pair bench draws the rectifier's few milliamperes out of the drain, which
+puts a narrow device near saturation, so its conductance no longer rises linearly with the gate
+voltage, and the line through the two lowest points of the table crossed zero below 0 V. The model
+extrapolates the pair below its table along that line, and it refused the table instead of reading
+it. Below a negative crossing the conductance now falls to zero at 0 V of drive, so the model reads
+the narrow device and the pair-resistance row judges it.

@@ -118,7 +118,7 @@ def _check_physical(blocks):
         if any(later >= earlier for earlier, later in zip(table, table[1:])):
             raise ValueError(f"{name} does not fall with its gate voltage")
         threshold = Conductance(blocks.vdd_v, table).threshold_v
-        if not 0 < threshold < blocks.vdd_v[0]:
+        if not 0 <= threshold < blocks.vdd_v[0]:
             raise ValueError(f"{name} gives a threshold of {threshold:.3f} V, outside 0 to {blocks.vdd_v[0]} V")
 
     quarter_ns = 0.25 * PERIOD_S * 1e9
@@ -213,14 +213,16 @@ class Conductance:
     """nMOS pair device in triode, its conductance linear in the overdrive beyond the table.
 
     Below the table the conductance falls to zero at the threshold that the first two points give.
+    A device measured near saturation (a narrow one at the rectifier's current) extrapolates below 0 V,
+    and its conductance then falls to zero at 0 V of drive instead.
     """
 
     def __init__(self, gate_v, resistance_ohm):
         self.gate_v = list(gate_v)
         self.siemens = [1.0 / value for value in resistance_ohm]
         low_slope = (self.siemens[1] - self.siemens[0]) / (self.gate_v[1] - self.gate_v[0])
-        self.threshold_v = self.gate_v[0] - self.siemens[0] / low_slope
-        self.low_slope = low_slope
+        self.threshold_v = max(0.0, self.gate_v[0] - self.siemens[0] / low_slope)
+        self.low_slope = self.siemens[0] / (self.gate_v[0] - self.threshold_v)
         self.high_slope = (self.siemens[-1] - self.siemens[-2]) / (self.gate_v[-1] - self.gate_v[-2])
 
     def at(self, gate_v, drain_v):

@@ -9,7 +9,8 @@ current zero instead of conducting back like a diode-connected MOS.
 
 Every block is designed at transistor level. The core is drawn, signed off on its own (see Layout),
 and simulated as extracted in the whole-circuit rows, while the nMOS pair and the edge capacitors stay
-schematic with estimated wire loads.
+schematic with estimated wire loads. A model built from block simulations explains the efficiency.
+The datasheet, with the curves, the loss breakdown and the open rows, is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -66,7 +67,7 @@ every row not met stands in `signoff/pending` with its reason.
 | reverse charge, 20 seeds | <= 5 % | 1.93 % (seed 17) | 0.89 to 1.93 % | met |
 | cold start at 1.6 V peak | <= 10 us | 12 us (ff_hot) | 0.57 to 12 us | pending |
 | bias current at tt | <= 80 uA | 75.14 uA | | met |
-| model PCE against transistors | <= 3 points | not built | | pending |
+| model PCE against the extracted transistors, tt | <= 3 points | 1.66 points (82.84 % against 84.50 %) | | met |
 | gate edges at tt | 20 | 20 | | met |
 | gate edges, every corner | 20 | 20 | 20 | met |
 | gate edges at 1.6 and 2.6 V peak | 20 | 3 of 8 runs give no value | 20 in the other five | pending |
@@ -94,8 +95,12 @@ Layout). At 2.0 V peak the rectifier now meets its efficiency and output rows at
 is still open is the release timing at the slow and fast corners (F4, F5) and the low output state at
 1.6 V peak (F2), which every cold start at 1.6 V peak ends in.
 
-The plots below are from the first cut (`make plots`, schematic, tt) and have not been made again on
-this revision.
+The sign-off tables print "on the schematic" for these rows, because the nMOS pair and the edge
+capacitors in each run are schematic. The core in every such run is the extracted netlist, as the
+run folders' cells.spice files show.
+
+The PCE curve is from `make sweep` (extracted core and model, `doc/sweep.rst`), and the switching
+waveform from `make plots` (extracted core, tt).
 
 ![PCE against amplitude](doc/pce_vs_amplitude.png)
 
@@ -187,7 +192,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 Other targets: `make rectify CORNER=ss_cold VDD=1.6`, `make startup`, `make trip CORNER=ff_hot`,
 `make trip-corners`, `make release CORNER=tt`, `make crossings`, `make tables` (the sizing sweeps, about
-90 s) and `make sizes` (the derivation alone).
+90 s), `make sizes` (the derivation alone), `make plots` (the datasheet's switching and start-up plots)
+and `make sweep` (the model and the extracted core from 1.6 to 2.6 V peak at tt, ss 0 C and ff 70 C,
+recorded in `doc/sweep.rst`, about an hour of CPU).
 
 ## Testbenches
 
@@ -204,6 +211,12 @@ secant steps from 0.87 Vpeak, each pass starting the output where the last one e
 | `benches/startup_margin.sp` | the EMF of the search, then VOUT held by a source on a staircase from 0 V to the settled output and back, 14 periods a level, the last five measured (`benches/measure_margin.py`): margin_ua, the least output current (switch current less the VDD current) over the load's current below 0.95 of the settled output, with its level and the latest release at the levels from 0.6 V |
 | `benches/trip.sp` | DC trip points of the comparator over VDD 1.35 to 2.4 V (see `doc/trip_point.rst`) |
 | `benches/release.sp` | the comparator's release after an input edge and a ramp, and the tap's residue of the edge |
+| `model/model_bench.py` | a command bench: the block benches below on the corner's cells at VDD 1.2 to 2.6 V, the model at the corner's amplitude, and one rectify run on the same cells: model_pce_pct, transistor_pce_pct, pce_error_pts, the model's losses and the block figures at the supply nearest VOUT (pair_ohm, switch_ohm, release_ns and more) |
+| `benches/model_switch.sp` | on-resistance of each switch (slope between two current plateaus, gate driven by its own driver) and of each pair device |
+| `benches/model_release.sp` | release after the switch current's zero and turn-on after the input crosses VOUT, with the pair and edge capacitors on the input |
+| `benches/model_bias.sp` | VSSA current of one comparator against its input, a slow sweep down from 1.2 VDD |
+| `benches/model_gate.sp` | VSSP charge of one half switching once each way at 13.56 MHz |
+| `benches/model_input.sp` | capacitance of each input |
 
 The definitions of the rectify figures are those of the specification. Vpeak is the mean of the
 largest abs(Vd) per half period, and PCE is mean(VOUT^2/RL) over mean(Vd x Icoil). The turn-off delay
@@ -220,6 +233,19 @@ reverse charge. rise_us is the time the output spends below 90 % of the precharg
 output during the 12 us cold start, so an output that never gets there reads 12 us. The measurement
 refuses a window in which the output moves by more than 0.5 %, and a half period with two releases
 of one switch.
+
+## Model
+
+`model/floe_model.py` integrates the coil tank with the rectifier as two delayed resistive switches.
+Each switch turns on as its input crosses VOUT (after the turn-on delay, negative for a lead) and
+releases a delay after its current's zero, the nMOS pair devices conduct with a resistance that
+follows their gate input, each input carries its capacitance to ground, and the output node loses the
+bias current (from a table of each comparator's VSSA current against its input) and the gate charge
+of both halves at 13.56 MHz. Every parameter is a table against VDD (= VOUT) from the block benches at
+the same corner, never from the rectify bench. The model searches the EMF for the target Vpeak as the
+rectify bench does, and books each loss where its power goes, so the losses add up to the input power
+less the output power. `python3 model/floe_model.py BLOCKS.json --curve` prints the PCE against
+amplitude and the share of each loss for a blocks file that the model bench writes.
 
 ## Sizing
 
