@@ -102,10 +102,15 @@ Efficiency against amplitude
 
 .. image:: pce_vs_amplitude.png
 
-The curve comes from ``make sweep``, which runs the rectify bench on the extracted core and the model
-from 1.6 to 2.6 V peak at tt, ss 0 C and ff 70 C. Its table, with every run that gave no value, is in
-``doc/sweep.rst``. At 1.6 V peak the transistor runs settle in the low output state described under
-Open rows, where the model, which has no such state, stays higher.
+The curve comes from ``make sweep`` on revision b4210e1, which runs the rectify bench on the extracted
+core and the model from 1.6 to 2.6 V peak at tt, ss 0 C and ff 70 C. Its table, with every run that
+gave no value, is in ``doc/sweep.rst``. From 2.0 V peak up the extracted core gives 82.0 to 84.5 %,
+and the model reads 0.7 to 5.2 points lower (1.7 points at tt, 2.0 V peak), mostly because the block
+bench's release (2.4 ns at tt and 5.6 ns at ss 0 C, VDD 2.0 V) is later than the whole circuit's. Below 2.0 V peak the transistors fall into the low output state described
+under Open rows (56.8 % at ff 70 C, 1.6 V peak, and 58.2 % at tt, 1.8 V peak), or their amplitude
+search does not settle. The model finds that state only at ss 0 C, 1.6 V peak, where its release
+table gives 6.6 ns at VDD 1.6 V and 12 ns at 1.2 V. At ff 70 C from 2.2 V peak up the P switch releases twice in a half
+period, so those runs give no value.
 
 Loss breakdown
 --------------

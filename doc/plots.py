@@ -24,10 +24,10 @@ def simulate(bench, amplitudes, folder):
 
 
 def run_folder(folder, bench, amplitude):
-    runs = list((folder / "spec" / bench).glob(f"tt_vdd_{amplitude:g}*"))
-    if not runs:
+    run = folder / "spec" / bench / f"tt_vdd_{amplitude:.1f}"
+    if not run.is_dir():
         raise SystemExit(f"plots: error: no {bench} run at {amplitude} V peak in {folder}")
-    return runs[0]
+    return run
 
 
 def switching(plt):

@@ -31,37 +31,46 @@ def read_figures(log):
     return figures
 
 
-def transistor_sweep(corner, cores):
+def run_folder(runs, corner, amplitude):
+    """The run folder of one amplitude, named CORNER_vdd_X.X by signoff sim; None if there is none."""
+    names = {f"{corner}_vdd_{amplitude:.1f}", f"{corner}_vdd_{amplitude:g}"}
+    found = [folder for folder in runs if folder.name in names]
+    return found[0] if found else None
+
+
+def rectify_figures(run):
+    """The figures of one rectify run, or the reason it gave none."""
+    post = run / "post.log" if run else None
+    figures = read_figures(post) if post and post.exists() else {}
+    if "pce_pct" in figures:
+        return figures
+    if post and post.exists():
+        errors = [line for line in post.read_text().splitlines() if "error" in line]
+        return {"failed": errors[-1].split("error:", 1)[-1].strip() if errors else "the run left no measurement"}
+    if run and (run / "run.log").exists():
+        return {"failed": "the amplitude search did not settle"}
+    return {"failed": "the run left no folder"}
+
+
+def transistor_sweep(corner, cores, run=True):
     """Rectify on the extracted core at every amplitude; a run with no figures keeps the reason."""
     folder = OUT / f"rectify_{corner}"
-    amplitudes = ",".join(f"{amplitude:g}" for amplitude in AMPLITUDES)
-    progress(f"rectify at {corner} for {amplitudes} V peak")
-    subprocess.run(["signoff", "sim", CONFIG, "rectify", "--corner", corner, "--samples", "0", "--at", f"vdd={amplitudes}",
-                    "--out", str(folder), "-j", str(cores)], cwd=ROOT, stdout=subprocess.DEVNULL)
-    results = {}
-    for amplitude in AMPLITUDES:
-        runs = list((folder / "spec/rectify").glob(f"{corner}_vdd_{amplitude:g}*"))
-        post = runs[0] / "post.log" if runs else None
-        figures = read_figures(post) if post and post.exists() else {}
-        if "pce_pct" in figures:
-            results[amplitude] = figures
-            continue
-        reason = "the run left no measurement"
-        if post and post.exists():
-            errors = [line for line in post.read_text().splitlines() if "error" in line]
-            reason = errors[-1].split("error:", 1)[-1].strip() if errors else reason
-        elif runs and (runs[0] / "run.log").exists():
-            reason = "the amplitude search did not settle"
-        results[amplitude] = {"failed": reason}
-    return results
+    if run:
+        amplitudes = ",".join(f"{amplitude:g}" for amplitude in AMPLITUDES)
+        progress(f"rectify at {corner} for {amplitudes} V peak")
+        subprocess.run(["signoff", "sim", CONFIG, "rectify", "--corner", corner, "--samples", "0", "--at",
+                        f"vdd={amplitudes}", "--out", str(folder), "-j", str(cores)], cwd=ROOT, stdout=subprocess.DEVNULL)
+    runs = list((folder / "spec/rectify").glob("*")) if (folder / "spec/rectify").is_dir() else []
+    return {amplitude: rectify_figures(run_folder(runs, corner, amplitude)) for amplitude in AMPLITUDES}
 
 
-def model_sweep(corner):
+def model_sweep(corner, run=True):
     """The model bench's block simulations at the corner, then the model at every amplitude."""
     folder = OUT / f"model_{corner}"
-    progress(f"model block simulations at {corner}")
-    subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(folder), "-j", "1"],
-                   cwd=ROOT, stdout=subprocess.DEVNULL)
+    if run:
+        progress(f"model block simulations at {corner}")
+        subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(folder), "-j", "1"],
+                       cwd=ROOT, stdout=subprocess.DEVNULL)
     found = list(folder.glob("spec/model/*/blocks.json"))
     if not found:
         return {amplitude: {"failed": "the block simulations gave no parameters"} for amplitude in AMPLITUDES}
@@ -145,12 +154,23 @@ def plot(sweep):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", type=int, default=6, help="cores for the transistor runs")
+    parser.add_argument("--no-run", action="store_true", help="write the record from the runs already in build/sweep")
     args = parser.parse_args()
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    stamp = f"revision {revision or 'unknown'}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC"
+    stamp_file = OUT / "stamp.txt"
+    if args.no_run:
+        if not stamp_file.exists():
+            raise SystemExit(f"sweep: error: {stamp_file} is missing, so the runs in build/sweep are not known")
+        stamp = stamp_file.read_text().strip()
+    else:
+        revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                                  text=True).stdout.strip()
+        stamp = f"revision {revision or 'unknown'}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC"
+        OUT.mkdir(parents=True, exist_ok=True)
+        stamp_file.write_text(stamp + "\n")
     sweep = {}
     for corner in CORNERS:
-        sweep[corner] = {"transistor": transistor_sweep(corner, args.j), "model": model_sweep(corner)}
+        sweep[corner] = {"transistor": transistor_sweep(corner, args.j, not args.no_run),
+                         "model": model_sweep(corner, not args.no_run)}
     (OUT / "sweep.json").write_text(json.dumps(sweep, indent=1, default=str))
     write_record(sweep, stamp)
     plot(sweep)
