@@ -79,7 +79,7 @@ plots: extract
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) doc/plots.py
 
-# Model and transistors from 1.6 to 2.6 V peak at tt, ss_cold and ff_hot, recorded in doc/sweep.rst (about an hour of CPU)
+# Model and transistors from 1.6 to 2.6 V peak at tt, ss_cold and ff_hot, recorded in doc/sweep.rst (about 45 CPU minutes)
 sweep: extract
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) doc/sweep.py

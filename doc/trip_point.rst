@@ -54,6 +54,13 @@ at the tap, far outside the 1 mV budget. Most of it is temperature (ss_cold agai
 abs(Vtp) falls faster than Vtn with temperature at every length. The skewed corners move the trip by
 +73 mV (sf) and -73 mV (fs) at IN.
 
+A comparator inverter at L = 1 um (Wn 8 um, Wp 36.8 um, the same current factors) was run on the same
+bench at every corner and not kept. At 1.8 V its release trip lies 70 mV (tt), 44 mV (ss_cold), 84 mV
+(ss_hot), 104 mV (ff_hot), 130 mV (sf) and 9 mV (fs) above VDD at IN. The skewed corners move it by
++60 and -61 mV, against +73 and -73 mV at 0.5 um, and the four sign-off corners span 60 mV, against
+53 mV, because the temperature drift does not shrink with length. The 1 um inverter also has four
+times the input capacitance, which the speed-up capacitor would have to make up.
+
 Release bench
 -------------
 ``benches/release.sp`` drives the comparator and driver with an input edge of 0.2 V/ns, a plateau

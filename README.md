@@ -194,7 +194,7 @@ Other targets: `make rectify CORNER=ss_cold VDD=1.6`, `make startup`, `make trip
 `make trip-corners`, `make release CORNER=tt`, `make crossings`, `make tables` (the sizing sweeps, about
 90 s), `make sizes` (the derivation alone), `make plots` (the datasheet's switching and start-up plots)
 and `make sweep` (the model and the extracted core from 1.6 to 2.6 V peak at tt, ss 0 C and ff 70 C,
-recorded in `doc/sweep.rst`, about an hour of CPU).
+recorded in `doc/sweep.rst`, about 45 CPU minutes).
 
 ## Testbenches
 
@@ -307,7 +307,8 @@ These are listed in `signoff/pending` and described in `doc/failures.rst`, `doc/
   of it from the bcs passives (with wcs passives ff 70 C releases 1.8 to 2.8 ns after the zero). At
   ff 70 C and 2.6 V peak the P switch releases twice.
 - **Trip drift and skew.** The release trip lies 60 to 113 mV above VDD at IN over the four corners at
-  1.8 V, and sf and fs move it by +73 and -73 mV against tt; nothing is trimmed.
+  1.8 V, and sf and fs move it by +73 and -73 mV against tt. Nothing is trimmed. A 1 um inverter moved
+  the skew only to +60 and -61 mV (`doc/trip_point.rst`).
 - **Edge residue.** The speed-up capacitor leaves 17 mV of the input edge at the tap at the release at
   tt, from 3 mV (bcs passives) to 55 mV (ss_cold).
 - **Bias at high amplitude.** The bias current grows with VOUT, to 161 uA at 2.6 V peak at tt (the
@@ -316,10 +317,11 @@ These are listed in `signoff/pending` and described in `doc/failures.rst`, `doc/
 ## CPU time
 
 A rectify run on the extracted core with merged fingers takes about 1.4 CPU minutes at tt, 2.0 V peak
-(6.9 minutes with Magic's unmerged netlist), and a start-up margin run about 6 minutes. `.ci/run` on a
-clean clone with an empty HOME took 21 minutes on 8 cores on this revision: the unit tests, drawing
-and extracting the core, `signoff run signoff/floe_core.toml` (under a minute) and `signoff run
-signoff/floe_bridge.toml` (12 minutes of spec runs and 3 minutes of planted faults).
+(6.9 minutes with Magic's unmerged netlist), a start-up margin run about 6 minutes, and the model bench
+about 2.3 CPU minutes (one ngspice process at a time, its rectify run included). `.ci/run` on a clean
+clone with an empty HOME took 13.5 minutes on 8 cores on revision b42d3c8, before the model bench was
+added: the unit tests, drawing and extracting the core, `signoff run signoff/floe_core.toml` (under a
+minute) and `signoff run signoff/floe_bridge.toml`. `make sweep` took 15 minutes on 6 cores.
 
 ## Reference
 
