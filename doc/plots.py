@@ -9,7 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/floe_bridge.toml"
 OUT = ROOT / "build/plots"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
 import measure_rectify  # noqa: E402
+import sweep  # noqa: E402
 
 
 def progress(text):
@@ -24,8 +26,9 @@ def simulate(bench, amplitudes, folder):
 
 
 def run_folder(folder, bench, amplitude):
-    run = folder / "spec" / bench / f"tt_vdd_{amplitude:.1f}"
-    if not run.is_dir():
+    runs = list((folder / "spec" / bench).glob("*"))
+    run = sweep.run_folder(runs, "tt", amplitude)
+    if run is None:
         raise SystemExit(f"plots: error: no {bench} run at {amplitude} V peak in {folder}")
     return run
 
