@@ -20,6 +20,9 @@ Vsense_vssa VSSA 0 0
 Vsense_vssp VSSP 0 0
 
 * load, precharged
-Rload VOUT 0 1k
+* the resistor has its own ammeter, so the output power holds for any load
+.param rload=1k
+Rload VOUT load_return {rload}
+Vsense_load load_return 0 0
 Cload VOUT 0 1n
 .ic v(VOUT)={vout_start}

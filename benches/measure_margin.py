@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure_rectify import MeasureError, crossings, current_zero, format_value, read_waveform, window_mean  # noqa: E402
 
-COLUMNS = ("time", "vin_p", "vin_n", "vout", "iswitch", "isupply", "gate_p", "gate_n")
+COLUMNS = ("time", "vin_p", "vin_n", "vout", "iswitch", "isupply", "gate_p", "gate_n", "iload")
 FREQUENCY_HZ = 13.56e6
 HOLD_PERIODS = 14
 PERIODS = 5
@@ -37,7 +37,7 @@ def releases(t, gate, level, current, start, end, period):
     return delays
 
 
-def measure_levels(wave, load_ohm):
+def measure_levels(wave):
     t = wave["time"]
     period = 1 / FREQUENCY_HZ
     hold = HOLD_PERIODS * period
@@ -45,7 +45,7 @@ def measure_levels(wave, load_ohm):
     if count < 4 or count % 2:
         raise MeasureError(f"the run holds {t[-1] / hold:.2f} levels, expected an even number of at least 4")
     vd = wave["vin_p"] - wave["vin_n"]
-    net = wave["iswitch"] - wave["isupply"]
+    net = wave["iswitch"] - wave["isupply"] - wave["iload"]
 
     # measure the last periods of every level
     rows = []
@@ -53,7 +53,7 @@ def measure_levels(wave, load_ohm):
         end = (index + 1) * hold
         start = end - PERIODS * period
         level = window_mean(t, wave["vout"], start, end)
-        margin = (window_mean(t, net, start, end) - level / load_ohm) * 1e6
+        margin = window_mean(t, net, start, end) * 1e6
         delays = []
         for gate, conducting in ((wave["gate_p"], vd > 0), (wave["gate_n"], vd < 0)):
             current = np.where(conducting, wave["iswitch"], 0.0)
@@ -96,12 +96,11 @@ def summarize(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the start-up margin bench waveform file.")
     parser.add_argument("file", nargs="?", default="margin.dat", help="wrdata file (default margin.dat)")
-    parser.add_argument("--load-ohm", type=float, default=1000.0, help="load resistance RL in ohms")
     args = parser.parse_args(argv)
     try:
         wave = read_waveform(args.file, COLUMNS)
         note(f"read {wave['time'].size} points from {args.file}")
-        rows = measure_levels(wave, args.load_ohm)
+        rows = measure_levels(wave)
         figures = summarize(rows)
     except MeasureError as error:
         print(f"measure_margin: error: {error}", file=sys.stderr)

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-COLUMNS = ("time", "vin_p", "vin_n", "vout", "icoil", "iswitch", "gate_p", "gate_n", "issa")
+COLUMNS = ("time", "vin_p", "vin_n", "vout", "icoil", "iswitch", "gate_p", "gate_n", "issa", "iload")
 PERIODS = 5
 GATE_OFF = 0.9
 SETTLED = 0.005
@@ -185,9 +185,7 @@ def release_timing(t, gate, vout, current, start, end, period, switch):
     return np.array(delays), lobes
 
 
-def measure(wave, load_ohm=1000.0):
-    if not load_ohm > 0:
-        raise MeasureError(f"load resistance must be positive, got {load_ohm}")
+def measure(wave):
     t = wave["time"]
     vd = wave["vin_p"] - wave["vin_n"]
     vout = wave["vout"]
@@ -218,11 +216,14 @@ def measure(wave, load_ohm=1000.0):
         peaks += [np.max(vd[inside]), np.max(-vd[inside])]
     vpeak = float(np.mean(peaks))
 
-    # Compute power and efficiency
+    # Compute power and efficiency from the coil's and the load's own currents
     input_power = window_mean(t, vd * icoil, start, end)
-    output_power = window_mean(t, vout**2, start, end) / load_ohm
+    output_power = window_mean(t, vout * wave["iload"], start, end)
     if not input_power > 0:
         raise MeasureError(f"input power is {input_power:.6g} W, not positive")
+    if not 0 < output_power <= input_power:
+        raise MeasureError(f"output power {output_power:.6g} W against input power {input_power:.6g} W "
+                           "gives an efficiency outside 0 to 100 %")
 
     # Time the releases and count gate edges
     # The window is taken half-open, so an edge that repeats on its boundary is counted once.
@@ -300,7 +301,6 @@ def format_value(value):
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(description="Measure the rectify bench waveform file.")
     parser.add_argument("file", nargs="?", default="rectify.dat", help="wrdata file (default rectify.dat)")
-    parser.add_argument("--load-ohm", type=float, default=1000.0, help="load resistance RL in ohms")
     parser.add_argument("--target-vpeak", type=float, help="expected input amplitude in volts (default SIGNOFF_VDD)")
     parser.add_argument("--tolerance-pct", type=float, default=0.5, help="allowed amplitude error in percent")
     return parser.parse_args(argv)
@@ -312,7 +312,7 @@ def main(argv=None):
         target = resolve_target(args.target_vpeak)
         wave = read_waveform(args.file)
         note(f"read {wave['time'].size} points from {args.file}")
-        figures = measure(wave, args.load_ohm)
+        figures = measure(wave)
         if target is not None:
             check_target(figures["vpeak_v"], target, args.tolerance_pct)
     except MeasureError as error:

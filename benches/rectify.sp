@@ -24,10 +24,11 @@ let iswitch = i(Vsense_out)
 let gate_p = v(xdut.xcore.gate_p)
 let gate_n = v(xdut.xcore.gate_n)
 let issa = i(Vsense_vssa)
+let iload = i(Vsense_load)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata rectify.dat vin_p vin_n vout icoil iswitch gate_p gate_n issa
+wrdata rectify.dat vin_p vin_n vout icoil iswitch gate_p gate_n issa iload
 echo "rectify: wrote rectify.dat"
 .endc
 

@@ -51,7 +51,7 @@ alterparam rhold = 1m
 alterparam vout_start = 0
 reset
 alter @Vhold[pwl] = points
-save v(INP) v(INN) v(VOUT) i(Vsense_out) i(Vsense_vdd) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
+save v(INP) v(INN) v(VOUT) i(Vsense_out) i(Vsense_vdd) i(Vsense_load) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
 tran 50p $&stair_stop 0 100p
 
 * write the held run
@@ -62,10 +62,11 @@ let iswitch = i(Vsense_out)
 let isupply = i(Vsense_vdd)
 let gate_p = v(xdut.xcore.gate_p)
 let gate_n = v(xdut.xcore.gate_n)
+let iload = i(Vsense_load)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata margin.dat vin_p vin_n vout iswitch isupply gate_p gate_n
+wrdata margin.dat vin_p vin_n vout iswitch isupply gate_p gate_n iload
 echo "startup_margin: wrote margin.dat"
 .endc
 

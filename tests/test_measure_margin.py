@@ -21,6 +21,7 @@ spec.loader.exec_module(measure_margin)
 
 HOLD = measure_margin.HOLD_PERIODS * PERIOD
 SUPPLY_A = 100e-6
+LOAD_OHM = 2000.0
 
 
 def staircase(levels, currents):
@@ -37,6 +38,7 @@ def staircase(levels, currents):
         "isupply": np.full_like(t, SUPPLY_A),
         "gate_p": np.full_like(t, 2.0),
         "gate_n": np.full_like(t, 2.0),
+        "iload": np.asarray(levels)[index] / LOAD_OHM,
     }
 
 
@@ -57,7 +59,7 @@ def run(path):
 
 
 def currents_for(levels, margins_ua):
-    return [level / 1000.0 + SUPPLY_A + margin * 1e-6 for level, margin in zip(levels, margins_ua)]
+    return [level / LOAD_OHM + SUPPLY_A + margin * 1e-6 for level, margin in zip(levels, margins_ua)]
 
 
 LEVELS = [0.4, 0.8, 1.2, 1.6, 1.6, 1.2, 0.8, 0.4]
@@ -90,7 +92,8 @@ def test_release_delay_read_from_switch_current():
     wave["gate_p"] = wave["gate_p"] / 1.8 * wave["vout"]
     wave["gate_n"] = wave["gate_n"] / 1.8 * wave["vout"]
     wave["isupply"] = np.zeros_like(wave["time"])
-    rows = measure_margin.measure_levels(wave, 1000.0)
+    wave["iload"] = wave["vout"] / LOAD_OHM
+    rows = measure_margin.measure_levels(wave)
     figures = measure_margin.summarize(rows)
     assert figures["release_low_ns"] == pytest.approx(2.0, abs=0.05)
     assert figures["takeover_v"] == pytest.approx(0.4, abs=1e-3)

@@ -48,7 +48,7 @@ def pulses(t, intervals, ramp):
 
 
 def rectifier_wave(shape="square", amplitude=1.9, vout=1.8, periods=7, delay_p=0.0, delay_n=0.0,
-                   skip_p=None, double_p=None, current_lead=0.0, flip_lag=0.0, issa=None, seed=1):
+                   skip_p=None, double_p=None, current_lead=0.0, flip_lag=0.0, issa=None, load_ohm=2000.0, seed=1):
     """Idealized rectifier waveforms, with the releases timed from current zeros at OFFSET + k T / 2."""
     t = time_grid(periods, seed)
     icoil = CURRENT * np.sin(OMEGA * (t - OFFSET + current_lead))
@@ -98,6 +98,7 @@ def rectifier_wave(shape="square", amplitude=1.9, vout=1.8, periods=7, delay_p=0
         "gate_p": gate_p,
         "gate_n": gate_n,
         "issa": np.full_like(t, 40e-6) if issa is None else issa(t),
+        "iload": np.full_like(t, vout / load_ohm),
         "switching_times": sorted(time for interval in on_p + on_n for time in interval),
     }
 
@@ -136,8 +137,8 @@ def assert_fails(result, figures, reason=None):
         assert reason in result.stderr
 
 
-def measure_wave(wave, load_ohm=1000.0):
-    return measure_rectify.measure(wave, load_ohm)
+def measure_wave(wave):
+    return measure_rectify.measure(wave)
 
 
 # Crossing helper
@@ -150,17 +151,35 @@ def test_crossings_handle_exact_zeros():
 
 
 # Efficiency
-@pytest.mark.parametrize("load_ohm", [1000.0, 500.0])
+@pytest.mark.parametrize("load_ohm", [1000.0, 2000.0])
 def test_pce_known_input_power(tmp_path, load_ohm):
     amplitude, vout = 2.0, 1.8
-    path = write_wave(tmp_path / "rectify.dat", rectifier_wave(amplitude=amplitude, vout=vout))
-    options = [] if load_ohm == 1000.0 else ["--load-ohm", str(load_ohm)]
-    result, figures = run_measure(path, *options)
+    path = write_wave(tmp_path / "rectify.dat", rectifier_wave(amplitude=amplitude, vout=vout, load_ohm=load_ohm))
+    result, figures = run_measure(path)
     assert result.returncode == 0, result.stderr
     assert set(figures) == NAMES
     expected = 100 * (vout**2 / load_ohm) / (2 / math.pi * amplitude * CURRENT)
     assert figures["pce_pct"] == pytest.approx(expected, rel=1e-3)
     assert figures["gate_edges"] == 20
+
+
+def test_pce_at_2_kohm_reads_half_of_1_kohm():
+    light = measure_wave(rectifier_wave(load_ohm=2000.0))
+    heavy = measure_wave(rectifier_wave(load_ohm=1000.0))
+    assert light["pce_pct"] == pytest.approx(0.5 * heavy["pce_pct"], rel=1e-6)
+
+
+def test_output_power_above_input_power_fails(tmp_path):
+    path = write_wave(tmp_path / "rectify.dat", rectifier_wave(amplitude=2.0, vout=1.8, load_ohm=300.0))
+    result, figures = run_measure(path)
+    assert_fails(result, figures, "outside 0 to 100 %")
+
+
+def test_negative_load_current_fails():
+    wave = rectifier_wave()
+    wave["iload"] = -wave["iload"]
+    with pytest.raises(measure_rectify.MeasureError, match="outside 0 to 100 %"):
+        measure_wave(wave)
 
 
 # Amplitude
@@ -182,7 +201,7 @@ def test_gate_feedthrough_on_vout_pin_is_ignored(tmp_path):
         for centre, sign in ((edge, 1.0), (edge + 0.3e-9, -1.0)):
             shape = np.exp(-0.5 * ((wave["time"] - centre) / width) ** 2) / (width * math.sqrt(2 * math.pi))
             spiked["iswitch"] += sign * spike * shape
-    shuffled = ["issa", "gate_n", "iswitch", "vout", "time", "icoil", "vin_n", "gate_p", "vin_p"]
+    shuffled = ["issa", "gate_n", "iswitch", "iload", "vout", "time", "icoil", "vin_n", "gate_p", "vin_p"]
     plain_result, plain = run_measure(write_wave(tmp_path / "plain.dat", wave))
     spiked_result, spiked = run_measure(write_wave(tmp_path / "spiked.dat", spiked, shuffled))
     assert plain_result.returncode == 0, plain_result.stderr
