@@ -201,8 +201,14 @@ recorded in `doc/sweep.rst`, about 45 CPU minutes).
 Every bench drives the rectifier from a series L-R-C coil tank with Q = 20 at 13.56 MHz (L = 1.5 uH,
 R = 6.39 ohm, C = 91.8 pF), split about the EMF source, into 1 kohm in parallel with 1 nF. A corner's
 vdd is the target differential amplitude Vpeak. The deck searches the EMF (`benches/search.ctl`,
-secant steps from 0.87 Vpeak, each pass starting the output where the last one ended) until the peak of V(INP) - V(INN) in the last five periods is within 0.3 % of the target, and
-`benches/measure_rectify.py` fails the run if the defined Vpeak misses by more than 0.5 %.
+secant steps from 0.87 Vpeak, each pass of 20 periods starting the output where the last one ended)
+until the peak of V(INP) - V(INN) in the last five periods is within 0.3 % of the target and the mean
+output of the first and last of those periods differ by at most 0.5 %, the measurement's settling
+rule. A pass on target whose output still moves is run again at the same EMF. A search that has not
+settled after 16 passes is an ngspice error, which voids the run, and `benches/measure_rectify.py`
+fails the run if the defined Vpeak misses by more than 0.5 %. The startup benches take their EMF and
+their target output from that settled pass. The load resistor (deck parameter `rload`, 1 kohm) has its
+own ammeter, so every efficiency is taken from the load's own current.
 
 | bench | what it prints |
 |---|---|
@@ -219,7 +225,8 @@ secant steps from 0.87 Vpeak, each pass starting the output where the last one e
 | `benches/model_input.sp` | capacitance of each input |
 
 The definitions of the rectify figures are those of the specification. Vpeak is the mean of the
-largest abs(Vd) per half period, and PCE is mean(VOUT^2/RL) over mean(Vd x Icoil). The turn-off delay
+largest abs(Vd) per half period, and PCE is mean(VOUT x Iload) over mean(Vd x Icoil), where a value
+outside 0 to 100 % is an error. The turn-off delay
 and the forward and reverse charge come from the switch current, that is the current of the core's
 VOUT pin, read by a 0 V source between that pin and the load. The P switch is the one that can
 conduct while Vd is positive, the N switch while it is negative. Each release (the gate rising
