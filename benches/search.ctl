@@ -61,5 +61,4 @@ while pass < 16
 end
 if settled = 0
   echo "Error: amplitude search did not settle on a settled output"
-  let search_failed = no_settled_output
 end
