@@ -7,8 +7,10 @@ CORE_CONFIG = signoff/floe_core.toml
 PYTHON_EXE ?= python3
 PYTHON ?= python3
 AT = $(if $(VDD),--at vdd=$(VDD),)
+JOBS ?= 2
+EMF_OPTIONS ?=
 
-.PHONY: all check test layout extract layout-picture signoff tables sizes rectify startup trip trip-corners release crossings plots sweep clean
+.PHONY: all check test layout extract layout-picture signoff tables sizes rectify startup trip trip-corners release crossings plots sweep emf-sweep clean
 
 all: check
 
@@ -83,6 +85,11 @@ plots: extract
 sweep: extract
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) doc/sweep.py
+
+# Rectifier beside the passive pair from EMF 1.5 to 3.3 V at every corner, recorded in doc/emf_sweep.rst
+emf-sweep: extract
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	$(PYTHON) doc/emf_sweep.py --jobs $(JOBS) $(EMF_OPTIONS)
 
 clean:
 	rm -rf build

@@ -89,6 +89,12 @@ and the single operating state:
 | cold start's ending VOUT over the precharged run's | 0.97 to 1.03 | 2.53 (ss_hot) | 0.62 to 2.53 | pending |
 | cold start's ending VOUT / Vpeak | >= 0.85 | 0.379 (ff_hot) | 0.379 to 0.704 | pending |
 | cold start's ending gate edges | 20 | 11 (ff_hot) | 11 to 20 | pending |
+| least VOUT over the passive pair's, EMF 1.6 to 2.2 V | >= 0.99 | 0.354 (ss_hot, EMF 1.6 V) | 0.354 to 1.005, no value at tt | pending |
+| mode changes in the settled windows, EMF 1.6 to 2.2 V | 0 | 0 | 0, no value at tt | pending |
+
+The two rows against the passive pair were taken with `signoff sim signoff/floe_bridge.toml emf_pair` at
+each corner on this revision. At tt the rectifier's output at an EMF of 1.6 V does not settle within
+the bench's 10 us (it wanders between about 0.48 and 0.71 V), so that corner gives no value.
 
 The core on its own (`signoff run signoff/floe_core.toml`) passes DRC, LVS and its own row (see
 Layout). At 2.0 V peak the rectifier now meets its efficiency and output rows at every corner. What
@@ -193,8 +199,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 Other targets: `make rectify CORNER=ss_cold VDD=1.6`, `make startup`, `make trip CORNER=ff_hot`,
 `make trip-corners`, `make release CORNER=tt`, `make crossings`, `make tables` (the sizing sweeps, about
 90 s), `make sizes` (the derivation alone), `make plots` (the datasheet's switching and start-up plots)
-and `make sweep` (the model and the extracted core from 1.6 to 2.6 V peak at tt, ss 0 C and ff 70 C,
-recorded in `doc/sweep.rst`, about 45 CPU minutes).
+`make sweep` (the model and the extracted core from 1.6 to 2.6 V peak at tt, ss 0 C and ff 70 C,
+recorded in `doc/sweep.rst`, about 45 CPU minutes) and `make emf-sweep` (the rectifier and the passive
+pair at EMFs from 1.5 to 3.3 V in steps of 0.1 V at the four corners, recorded in `doc/emf_sweep.rst`
+and `doc/emf_sweep.png`). The EMF sweep runs `JOBS` ngspice processes at once (2 unless you set it),
+and `EMF_OPTIONS` passes options to `doc/emf_sweep.py`, for example
+`make emf-sweep EMF_OPTIONS="--corners tt --emfs 1.6,2.0"` for a short check.
 
 ## Testbenches
 
@@ -209,6 +219,7 @@ secant steps from 0.87 Vpeak, each pass starting the output where the last one e
 | `benches/rectify.sp` | output precharged to 0.95 Vpeak, 20 periods, the last 5 measured: pce_pct, vout_ratio, reverse_charge_pct, turnoff_delay_ns (and per switch), release_min_ns, release_max_ns, bias_ua, gate_edges, vpeak_v |
 | `benches/startup.sp` | the same EMF search, then a cold start from 0 V for 12 us: rise_us, peak_voltage_v, and the state of its last five periods: end_ratio (VOUT over Vpeak), end_match (VOUT over the precharged run's), end_edges |
 | `benches/startup_margin.sp` | the EMF of the search, then VOUT held by a source on a staircase from 0 V to the settled output and back, 14 periods a level, the last five measured (`benches/measure_margin.py`): margin_ua, the least output current (switch current less the VDD current) over the load's current below 0.95 of the settled output, with its level and the latest release at the levels from 0.6 V |
+| `benches/emf_pair.sp` | the rectifier and the passive pair (`benches/passive_pair.sp`) side by side, each on its own tank and load, from a cold start at fixed EMFs of 1.6, 1.8, 2.0 and 2.2 V (`benches/measure_emf.py`): for each EMF and circuit vout_v, vpeak_v, pce_pct, gate_p_edges, gate_n_edges, mode_changes and active (the mode the window ends in); vout_ratio_min, the least VOUT of the rectifier over the passive pair's, and mode_changes, the rectifier's changes summed over the EMFs |
 | `benches/trip.sp` | DC trip points of the comparator over VDD 1.35 to 2.4 V (see `doc/trip_point.rst`) |
 | `benches/release.sp` | the comparator's release after an input edge and a ramp, and the tap's residue of the edge |
 | `model/model_bench.py` | a command bench: the block benches below on the corner's cells at VDD 1.2 to 2.6 V, the model at the corner's amplitude, and one rectify run on the same cells: model_pce_pct, transistor_pce_pct, pce_error_pts, the model's losses and the block figures at the supply nearest VOUT (pair_ohm, switch_ohm, release_ns and more) |
@@ -233,6 +244,22 @@ reverse charge. rise_us is the time the output spends below 90 % of the precharg
 output during the 12 us cold start, so an output that never gets there reads 12 us. The measurement
 refuses a window in which the output moves by more than 0.5 %, and a half period with two releases
 of one switch.
+
+The passive pair is a bench-only reference built from the rectifier's own leaf blocks: both pMOS
+switches with their body-bias pairs, each gate on the opposite input, each comparator's main divider
+as the same load on its input, and the same nMOS pair and edge capacitors, with no comparator or
+driver. The EMF bench runs in chunks of 1 us from 2 us on, and stops when two checks a chunk apart
+both find each output within 0.4 % over its last five periods and agree with each other within 0.4 %. A
+run that has not settled after 10 us is an error. The measurement then applies the rectify bench's
+0.5 % rule to the last five whole periods of each circuit, and refuses a reference whose gates do not
+follow its inputs.
+
+The mode comes from the switch gates, so it works on any core. A period is passive when the mean of
+abs(gate - opposite input) of each gate over the period is below 0.05 of VOUT, and active otherwise,
+and a change is a period whose mode differs from the one before. The comparator's own switching reads
+0.12 to 0.20 of VOUT at EMFs of 1.8 to 2.2 V at the four corners. When the deck writes a `ready` column (add
+`ready v(xdut.xcore.ready)` to the deck's `rectifier` list), the mode is active while ready is above
+VDD/2 instead, and every crossing of VDD/2 in the window is a change.
 
 ## Model
 
@@ -322,6 +349,11 @@ about 2.3 CPU minutes (one ngspice process at a time, its rectify run included).
 clone with an empty HOME took 13.5 minutes on 8 cores on revision b42d3c8, before the model bench was
 added: the unit tests, drawing and extracting the core, `signoff run signoff/floe_core.toml` (under a
 minute) and `signoff run signoff/floe_bridge.toml`. `make sweep` took 15 minutes on 6 cores.
+
+The EMF bench is one ngspice process for each corner, with its four EMFs one after the other. On the
+extracted core it took 3.8 CPU minutes at tt (where the run at 1.6 V goes on to the 10 us limit), 3.1
+at ss_cold, 3.5 at ss_hot and 2.6 at ff_hot, 13 CPU minutes in all, so the four corners add about
+4 minutes of wall time when they run side by side. A settled run takes about 40 s.
 
 ## Reference
 
