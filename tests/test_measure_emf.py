@@ -225,8 +225,12 @@ def test_reference_that_is_not_passive_fails(tmp_path):
 ])
 def test_garbled_input_fails(tmp_path, case, message):
     print(f"emf test: the {case.replace('_', ' ')} case must fail")
+    # Case waveforms are kept as text files, since the repository ignores .dat files
     folder = tmp_path / case
     shutil.copytree(CASES / case, folder)
+    for text in folder.glob("*.txt"):
+        if text.name != "emf_list.txt":
+            text.rename(folder / f"emf_1.6_{text.stem}.dat")
     done, figures = run_script(folder)
     assert done.returncode == 1
     assert message in done.stderr
