@@ -118,6 +118,34 @@ corners, against a window of about 2.4 ns. At ff_hot the comparator no longer re
 (it did with 72 mV of hysteresis, which read as a residue of -34 mV), so its residue is small there.
 The edge memory is still open (see ``doc/failures.rst`` for the taps that were tried).
 
+Core release bench
+------------------
+``benches/core_release.sp`` runs the drawn core alone, extracted, and is the bench of the row in
+``signoff/floe_core.toml``. It drives INP through 300 ohm with the input edge, the conduction length
+and the current ramp of the rectify run at the same corner (see the README's Layout section), so the
+tap carries the same residue of the edge at the release. Release after the current zero, extracted,
+2.0 V peak:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - core bench (ns)
+     - whole circuit, rectify (ns)
+   * - tt
+     - 1.61
+     - 1.58
+   * - ss_cold
+     - 4.60
+     - 4.43
+   * - ff_hot
+     - -0.73
+     - -2.06
+
+With tt's numbers at ss_cold the bench reads 4.21 ns, and with ss_cold's own numbers but VOUT at
+0.93 Vpeak it reads 4.47 ns. The row's limit is 3 ns, so the core misses it at ss_cold, as the
+whole circuit misses turnoff_delay there.
+
 Whole circuit
 -------------
 ``signoff sim signoff/floe_bridge.toml rectify --corner C --samples 0 --at vdd=2.0 -j 1`` on the

@@ -90,8 +90,8 @@ and the single operating state:
 | cold start's ending VOUT / Vpeak | >= 0.85 | 0.379 (ff_hot) | 0.379 to 0.704 | pending |
 | cold start's ending gate edges | 20 | 11 (ff_hot) | 11 to 20 | pending |
 
-The core on its own (`signoff run signoff/floe_core.toml`) passes DRC, LVS and its own row (see
-Layout). At 2.0 V peak the rectifier now meets its efficiency and output rows at every corner. What
+The core on its own (`signoff run signoff/floe_core.toml`) passes DRC and LVS, and misses its own
+release row at ss_cold by the same late release as the whole circuit (see Layout). At 2.0 V peak the rectifier now meets its efficiency and output rows at every corner. What
 is still open is the release timing at the slow and fast corners (F4, F5) and the low output state at
 1.6 V peak (F2), which every cold start at 1.6 V peak ends in.
 
@@ -151,23 +151,47 @@ peak it gave the same figures within 0.01 points of PCE and 0.01 ns of release.
 
 `signoff run signoff/floe_core.toml` checks the drawn core on its own: DRC with the kit's KLayout
 deck, LVS with Magic and netgen, extraction of capacitance only, and its own row on the extracted
-core. `signoff extract signoff/floe_core.toml floe_core` runs the match alone in a few seconds. The
-row's bench, `benches/core_release.sp`, drives INP through 300 ohm with 7 mA of switch current
-falling at 0.68 mA/ns, holds VOUT and VDD at 1.86 V with the rectifier's load, and prints the time
-from the current zero to the switch gate at mid-rail. A planted fault draws the speed-up capacitor
-23 um square instead of 24 um, and LVS catches it.
+core. `signoff extract signoff/floe_core.toml floe_core` runs the match alone in a few seconds. A
+planted fault draws the speed-up capacitor 23 um square instead of 24 um, and LVS catches it.
 
 | figure | value |
 |---|---|
 | size | 188.9 um x 102.0 um |
 | area | 19,266 um2 |
 | extracted wiring capacitance | 806 fF in all |
-| release after the current zero, ss_cold, extracted | 0.11 ns (limit 3 ns) |
+| release after the current zero, ss_cold, extracted | 4.60 ns (limit 3 ns, missed) |
 
-These figures are from `signoff run signoff/floe_core.toml` on this revision. The core's row bench is
-no stand-in for the coil: on the schematic at tt it gave -0.92 ns on the first cut, where the
-whole-circuit rectify run gave 1.48 ns. The early side of the release is judged on the whole circuit
-by the release_early row.
+The row's bench, `benches/core_release.sp`, drives INP as the coil does in the rectify run at 2.0 V
+peak, through 300 ohm, and holds VOUT and VDD at the rectify run's settled output with the
+rectifier's load. The input rises at the input's slope where it crosses VOUT, carries the mean switch
+current of the conduction, and then falls so that the switch current passes zero one conduction
+length after the crossing, at the current's slope at its zero. The speed-up capacitor then leaves the
+same residue of the input edge at the tap as in the whole circuit, which is what makes the release
+late at ss_cold. The bench prints the time from the switch current's zero to the switch gate at
+mid-rail. Its numbers are taken from the rectify runs on the extracted core, and each corner of
+`signoff/floe_core.toml` passes its own:
+
+| corner | VOUT / Vpeak | input slope | conduction | current slope at the zero |
+|---|---|---|---|---|
+| tt (the deck's defaults) | 0.93 | 0.35 V/ns | 26.6 ns | 0.80 mA/ns |
+| ss_cold | 0.905 | 0.31 V/ns | 26.1 ns | 0.70 mA/ns |
+| ff_hot | 0.917 | 0.29 V/ns | 26.8 ns | 0.80 mA/ns (tt's) |
+
+At ff_hot the switch releases before the current zero, so the rectify run gives no slope at the zero
+there and the bench takes tt's. The bench against the whole circuit on the same extracted core, at
+2.0 V peak:
+
+| corner | core bench | whole circuit (rectify) |
+|---|---|---|
+| tt | 1.61 ns | 1.58 ns |
+| ss_cold | 4.60 ns | 4.43 ns |
+| ff_hot | -0.73 ns | -2.06 ns |
+
+The bench follows the whole circuit within 0.2 ns at tt and ss_cold. At ff_hot it reads 1.3 ns later,
+because the 300 ohm source keeps the current flowing after an early release, where the coil's current
+in the whole circuit is cut off, so the early side of the release is judged on the whole circuit by
+the release_early row. The first bench of the core held 7 mA through the switch for about 20 ns
+and had no edge within 40 ns of the release, and it read 0.11 ns at ss_cold.
 
 | block | where | area |
 |---|---|---|
