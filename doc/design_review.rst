@@ -9,7 +9,11 @@ measured, answered G1 to G6 as listed, and was not kept, because the late releas
 (``doc/failures.rst``). A third answer to F2, a passive gate drive below a supply-ready threshold, was
 reviewed by one reviewer with only the specification, the plan and the change, from hand calculation
 and DC runs of single kit devices (H1 to H5). It was probed with a behavioural not-ready level and not
-built. Each finding is listed
+built. The drawn core, the model and the datasheet were then read at fixed coil EMFs, beside the same
+devices wired as a passive pair (K1 to K9). The low-supply mode that answers K3
+(``doc/low_supply_mode.rst``) was reviewed by one reviewer with only the specification, the plan and
+the change, from hand calculation and eleven ngspice runs of the detector and of single devices
+(L1 to L6), and changed as it asked. It is not built yet. Each finding is listed
 with its failing case, severity, the fix, and the run or test that covers it. Where the cover is
 still open, the row says so and the item stands in ``signoff/pending``.
 
@@ -261,3 +265,103 @@ still open, the row says so and the item stands in ``signoff/pending``.
        reached 0.846 Vpeak at ss 0 C, 1.6 V peak, but PCE fell from 75.9 % (passive pair) to 67.9 %
        with 161 uA from VSSA; a 1 um / 2 um force did not hold the output at all.
      - Probe runs in ``doc/failures.rst``.
+   * - K1
+     - PCE was computed for a 1 kohm load whatever the load: 156 % at 2 kohm, tt, 2.0 V peak.
+     - high
+     - The load resistor has its own ammeter (``rload`` is a deck parameter), the output power is
+       mean(VOUT x Iload), and a PCE outside 0 to 100 % is an error.
+     - ``tests/test_measure_rectify.py``: known answers at 1 and 2 kohm, 2 kohm reading half of 1 kohm,
+       output power above input power and a negative load current, both of which must fail.
+   * - K2
+     - The amplitude search stopped on an output that still moved 9.3 % over its window (tt, 1.6 V
+       peak), and two EMFs gave 1.6 V peak.
+     - high
+     - The search stops only when the amplitude is on target and the output meets the 0.5 % settling
+       rule; a pass on target that still moves runs again, and 16 passes without that are an ngspice
+       error that voids the run. The startup benches take their EMF and target from that pass.
+     - Checked with ``signoff sim ... rectify --corner tt``: 2.0 V peak settles in four passes with
+       the same figures (PCE 84.495 %), and 1.6 V peak on the present core ends in the error after 16
+       passes. The EMF bench prints Vpeak at each fixed EMF.
+   * - K3
+     - Below about 1.29 V (tt) and 1.45 V (ss_cold) of output the rectifier gives far less than the
+       passive pair on the same devices.
+     - high
+     - The low-supply mode of ``doc/low_supply_mode.rst``, reviewed as L1 to L6. It is not built
+       yet.
+     - ``benches/emf_pair.sp`` with the rows passive_ratio and mode_changes at every corner: 0.354 to
+       1.005, no value at tt, pending.
+   * - K4
+     - At ff_hot the P switch releases twice per half period from 2.2 V peak up.
+     - high
+     - None yet. The baseline was run again on the extracted core at 2.6 V peak: ff_hot releases twice
+       (1059.18 and 1062.97 ns), and tt releases 0.36 ns after the zero.
+     - single_pulse at 1.6 and 2.6 V peak, pending.
+   * - K5
+     - The core's own row read 0.11 ns at ss_cold against 4.43 ns for the whole circuit.
+     - medium
+     - ``benches/core_release.sp`` drives the input with the rectify run's edge, conduction length and
+       current ramp at each corner.
+     - core_release: 1.61 ns against 1.58 ns at tt and 4.60 ns against 4.43 ns at ss_cold (extracted),
+       so the row now misses its 3 ns, pending as turnoff_delay is.
+   * - K6
+     - The binding cold-start row read met against an output that is no state of the circuit.
+     - high
+     - The search of K2 gives the target only from a settled pass, so these rows now read no value
+       where there is none.
+     - cold_start and cold_start_match at every corner, pending until K3 is built.
+   * - K7
+     - Only one circuit slip was planted.
+     - high
+     - ``tests/faults/bodybias_self_gated.patch`` gives each body-bias pMOS its gate on its own source,
+       in the netlist and the drawing alike, so LVS matches and the core is extracted again.
+     - The pce row: on a patched copy, PCE at ss_cold fell to 44.5 % (tt 81.4 %, still above 75 %).
+   * - K8
+     - The datasheet promised about 0.9 Vpeak over 1.6 to 2.6 V peak.
+     - medium
+     - The datasheet is to give VOUT and PCE against the EMF beside the passive pair from
+       ``make emf-sweep``. Only a subset (tt, EMF 1.6 and 2.0 V) was run on the present core.
+     - ``doc/emf_sweep.rst``, open.
+   * - K9
+     - The 34 kohm tap runs about 100 um across the core.
+     - low
+     - At the next change of the layout, which the low-supply mode will bring.
+     - Open.
+   * - L1
+     - With the pass nMOS gate at most VOUT, a cold start stalls near 0.4 V (tt) and 0.25 V (ss 0 C):
+       the pass pMOS holds the switch gate only down to about abs(Vtp).
+     - high
+     - An auxiliary rail rectified from the two switch n-wells supplies the inverter that drives the
+       pass nMOS gates (``floe_auxrail``).
+     - Startup bench at 1.6 V peak, once the mode is simulated. Open.
+   * - L2
+     - The pass pMOS's gate-side junction forward-biases by up to 0.56 V in a cold start.
+     - low
+     - The rail of L1 keeps the gate near the opposite input; 0.16 V or less remained in the review's run.
+     - Open with L1.
+   * - L3
+     - A footer of ten times the inverter nMOS moves the trip at X by up to 5.4 mV over corners and
+       supply, against the 1.0 mV budget.
+     - high
+     - A footer stays only if its trip spread is under 0.5 mV in ``make trip-corners``, otherwise the
+       crowbar in the not-ready state (about 1.5 uA at VDD 1.35 V, tt) is recorded.
+     - make trip-corners. Open.
+   * - L4
+     - READY rising in mid-conduction turns the stage-4 pMOS on while the pass nMOS still holds the gate
+       low.
+     - medium
+     - The detector gives a driver enable that rises about 10 ns after READY and a pass enable that
+       falls with it, and the reverse on the way down.
+     - An EMF step across the level at four phases of the cycle. Open.
+   * - L5
+     - Sized to the change's own rule, the falling level lies about 50 mV below the meeting point, which
+       gives a band of two states or a limit cycle.
+     - medium
+     - The falling level sits at the meeting point plus half the ripple plus three sigma of the
+       detector's offset at every corner.
+     - emf_pair (mode_changes) at every corner. Open.
+   * - L6
+     - At ss_cold, 1.6 V peak, the best state is passive at about 0.846 Vpeak, under the cold-start
+       state row's 0.85.
+     - low
+     - None within this mode. The row stays pending there with this analysis.
+     - cold_start_state at ss_cold.

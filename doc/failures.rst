@@ -351,3 +351,35 @@ voltage, and the line through the two lowest points of the table crossed zero be
 extrapolates the pair below its table along that line, and it refused the table instead of reading
 it. Below a negative crossing the conductance now falls to zero at 0 V of drive, so the model reads
 the narrow device and the pair-resistance row judges it.
+
+Search test read as a redirection
+---------------------------------
+The settled search first wrote its amplitude test as ``let on_target = abs(...) < 0.003``. Inside
+``let``, ngspice takes ``<`` as an input redirection, so the test never held and a run at tt, 2.0 V
+peak repeated its pass at the right EMF until the pass limit. The comparisons inside ``let`` now use
+``lt`` and ``le``, and the same run settles in four passes.
+
+Cold-start runs that stopped on a turning point
+-----------------------------------------------
+The first EMF bench stopped each cold start at the first check that found the output within the
+settling rule over its last five periods. At tt, EMF 1.6 V, the rectifier's output wanders between
+about 0.48 and 0.71 V, and one check fell on a turning point of that wander. The bench now stops
+only when two checks 1 us apart both find the output settled and agree, and a run not settled after
+10 us is an error.
+
+Second circuit slips that gave no value
+---------------------------------------
+Two slips were tried for the second planted circuit fault before the self-gated body-bias pair. The
+auxiliary divider and kick capacitor fed from the switch gate instead of STATE raised the bias at tt
+to 82.7 uA on the schematic, but on the extracted core the N switch released twice, so the run gave no
+value, which is no catch. Main divider legs a quarter of their length left the amplitude search
+unsettled at tt. The self-gated pair is caught by the pce row at ss_cold (44.5 %), while tt still
+reads 81.4 %.
+
+Low-supply mode not built in time
+---------------------------------
+The low-supply mode was reviewed and changed as the review asked (``doc/low_supply_mode.rst``). A
+first set of netlists for the detector, the auxiliary rail, the pass gates and the split stage 3 was
+written on a side branch, but it was not simulated, sized against its budget or drawn before this
+revision was due, so it was not merged. The rows that depend on it stay in ``signoff/pending``.
+

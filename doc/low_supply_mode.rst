@@ -3,9 +3,9 @@ Low-supply mode
 
 Below a supply-ready level each switch gate is handed to the opposite input, so that the rectifier
 works as the passive cross-coupled pMOS pair on the same devices. Above the level the comparator and
-driver take over. This page describes the change to the core as it was put to review, before it was
-built, and the changes that its review (L1 to L6 in ``doc/design_review.rst``) asked for, which are
-the design that is built.
+driver take over. This page describes the change to the core as it was put to review, and the
+changes that its review (L1 to L6 in ``doc/design_review.rst``) asked for. The mode is not built yet,
+so the core of this revision has no such mode.
 
 Why
 ---
@@ -88,7 +88,7 @@ Costs
 After the review
 ----------------
 The review ran the detector and a forced-input model of the gate hold at the four corners and found
-six faults. The design is changed as follows.
+six faults. The design to be built is changed as follows.
 
 * Gate hold below Vtn (L1, L2). With NREADY at most VOUT, the pass nMOS has no drive while VOUT is
   below Vtn, the pass pMOS holds the gate only down to about abs(Vtp), and a cold start stalls near
