@@ -229,3 +229,51 @@ The rectify bench was also run once outside the corners and at sf and fs with ``
 At 1.6 V peak and in some corners the output sags below about 1.3 V while the coil rings up, and the
 circuit then stays in a second, low state (VOUT near 0.55 Vpeak) in which the comparators are too slow
 to stop the input's overshoot. This low state is the main open fault of the first cut.
+
+Release budget at ss_cold
+-------------------------
+At ss_cold, 2.0 V peak, the whole circuit on the extracted core releases 4.43 ns after the switch
+current's zero, against 1.58 ns at tt and -2.06 ns at ff_hot. The figures below split that lateness.
+Each comes from a recorded run, named in the right column, and none comes from a new attempt, because
+the fourth attempt waits on the low-supply mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of the release at ss_cold
+     - about
+     - source
+   * - inverter and driver after the trip, less the speed-up capacitor's lead, as at tt
+     - 1.6 to 1.9 ns
+     - rectify at tt, 2.0 V peak, extracted (1.58 ns); with an ideal handover, schematic (1.93 ns)
+   * - trip 17 mV lower at IN at ss 0 C than at tt (60 against 77 mV above VDD at 1.8 V), at the
+       input's 18 mV/ns through VOUT
+     - 0.9 ns
+     - ``make trip-corners`` (Results above)
+   * - weaker devices at ss 0 C near the trip, beyond the DC trip
+     - 0.7 ns
+     - 3.82 ns at ss 0 C with typical passives against 2.24 ns at tt, less the 0.9 ns of the trip
+   * - wcs passives: the speed-up capacitor's edge residue at the tap (55 mV at ss_cold against 17 mV
+       at tt on the release bench)
+     - 0.8 ns
+     - 4.62 ns with wcs against 3.82 ns with typical passives at ss 0 C
+   * - total
+     - 4.0 to 4.6 ns
+     - 4.43 ns (rectify) and 4.60 ns (core bench), extracted
+
+The driver's four stages change little with the corner at 1.8 V (a fan-out-of-four stage takes 0.44 ns
+at tt 27 C, 0.46 ns at ss 0 C and 0.43 ns at ff 70 C, ``design/tables/delay_*.csv``), so the spread
+across corners is the comparator's: its trip and its residue.
+
+What a nanosecond costs
+~~~~~~~~~~~~~~~~~~~~~~~
+* Bias current. The inverter's 0.7 ns at ss 0 C scales about as the inverter's current at its trip,
+  which is about 45 uA at tt, 1.8 V. Taking that 0.7 ns away needs roughly twice that current, about
+  45 uA more, against the 4.9 uA left under the 80 uA bias limit at tt (3.0 uA of it planned for the
+  low-supply mode). The bias budget does not allow it for an inverter.
+* An earlier trip. A trip moved 25 mV higher at IN brings ss_cold from 4.43 ns to about 3 ns, but it
+  moves every corner by the same 1.4 ns, so ff_hot goes from -2.06 ns to about -3.5 ns and its double
+  release at 2.2 V peak and above grows. The release spans 6.5 ns across the four corners against a
+  window of 2.5 ns (0.5 to 3 ns), so no uniform shift meets both ends. What has to shrink is the
+  spread: the trip's drift with temperature (53 mV at IN across the four corners at 1.8 V) and the
+  residue's dependence on the passives.
