@@ -314,7 +314,9 @@ still open, the row says so and the item stands in ``signoff/pending``.
      - high
      - ``tests/faults/bodybias_self_gated.patch`` gives each body-bias pMOS its gate on its own source,
        in the netlist and the drawing alike, so LVS matches and the core is extracted again.
-     - The pce row: on a patched copy, PCE at ss_cold fell to 44.5 % (tt 81.4 %, still above 75 %).
+     - The pce row: in the sign-off fault run, PCE at ss_cold fell to 44.51 % (tt 81.37 %), but the
+       ff_hot run released twice and gave no value, so the row reads an error, not a catch. It is a
+       listed miss in ``signoff/pending``.
    * - K8
      - The datasheet promised about 0.9 Vpeak over 1.6 to 2.6 V peak.
      - medium

@@ -383,3 +383,6 @@ first set of netlists for the detector, the auxiliary rail, the pass gates and t
 written on a side branch, but it was not simulated, sized against its budget or drawn before this
 revision was due, so it was not merged. The rows that depend on it stay in ``signoff/pending``.
 
+The self-gated pair itself is caught at ss_cold, but in the sign-off fault run the patched copy
+released the P switch twice at ff_hot (1061.0 and 1066.1 ns), so that run gave no value and the pce
+row read an error rather than a fail. The fault stays in as a listed miss.

@@ -65,7 +65,7 @@ every row not met stands in `signoff/pending` with its reason.
 | turn-off delay, slow corners | <= 3 ns | 4.43 ns (ss_cold) | 2.60 to 4.43 ns | pending |
 | reverse charge at 2.0 V peak | <= 5 % | 9.93 % (ss_cold) | 0 to 9.93 % | pending |
 | reverse charge, 20 seeds | <= 5 % | 1.93 % (seed 17) | 0.89 to 1.93 % | met |
-| cold start at 1.6 V peak | <= 10 us | 12 us (ff_hot) | 0.57 to 12 us | pending |
+| cold start at 1.6 V peak | <= 10 us | 12 us (ff_hot) | 0.57 to 12 us, no value at tt | pending |
 | bias current at tt | <= 80 uA | 75.14 uA | | met |
 | model PCE against the extracted transistors, tt | <= 3 points | 1.66 points (82.84 % against 84.50 %) | | met |
 | gate edges at tt | 20 | 20 | | met |
@@ -85,14 +85,16 @@ and the single operating state:
 | latest release, 20 seeds | <= 3 ns | 2.14 ns (seed 17) | 1.42 to 2.14 ns | met |
 | gate edges, 20 seeds | 20 | 20 | 20 | met |
 | highest device voltage, cold start at 2.6 V peak | <= 3.3 V | 2.885 V (tt) | 2.757 to 2.885 V | met |
-| start-up margin at 1.6 V peak | >= 0 uA | -470 uA (ff_hot) | -470 to +402 uA | pending |
-| cold start's ending VOUT over the precharged run's | 0.97 to 1.03 | 2.53 (ss_hot) | 0.62 to 2.53 | pending |
-| cold start's ending VOUT / Vpeak | >= 0.85 | 0.379 (ff_hot) | 0.379 to 0.704 | pending |
-| cold start's ending gate edges | 20 | 11 (ff_hot) | 11 to 20 | pending |
+| start-up margin at 1.6 V peak | >= 0 uA | -470 uA (ff_hot) | -470 to +402 uA, no value at tt | pending |
+| cold start's ending VOUT over the precharged run's | 0.97 to 1.03 | 2.53 (ss_hot) | 0.62 to 2.53, no value at tt | pending |
+| cold start's ending VOUT / Vpeak | >= 0.85 | 0.379 (ff_hot) | 0.379 to 0.704, no value at tt | pending |
+| cold start's ending gate edges | 20 | 11 (ff_hot) | 11 to 20, no value at tt | pending |
 | least VOUT over the passive pair's, EMF 1.6 to 2.2 V | >= 0.99 | 0.354 (ss_hot, EMF 1.6 V) | 0.354 to 1.005, no value at tt | pending |
 | mode changes in the settled windows, EMF 1.6 to 2.2 V | 0 | 0 | 0, no value at tt | pending |
 
-The two rows against the passive pair were taken with `signoff sim signoff/floe_bridge.toml emf_pair` at
+At tt, 1.6 V peak, the amplitude search now finds no settled output, so every row there reads no
+value instead of a figure against an output that still moved. The other corners' cold-start figures
+are from the earlier sign-off run. The two rows against the passive pair were taken with `signoff sim signoff/floe_bridge.toml emf_pair` at
 each corner on this revision. At tt the rectifier's output at an EMF of 1.6 V does not settle within
 the bench's 10 us (it wanders between about 0.48 and 0.71 V), so that corner gives no value.
 
