@@ -378,10 +378,17 @@ reads 81.4 %.
 
 Low-supply mode not built in time
 ---------------------------------
-The low-supply mode was reviewed and changed as the review asked (``doc/low_supply_mode.rst``). A
-first set of netlists for the detector, the auxiliary rail, the pass gates and the split stage 3 was
-written on a side branch, but it was not simulated, sized against its budget or drawn before this
-revision was due, so it was not merged. The rows that depend on it stay in ``signoff/pending``.
+The low-supply mode was reviewed and changed as the review asked (``doc/low_supply_mode.rst``). Its
+netlists (detector, auxiliary rail, pass gates, split stage 3) were simulated on the schematic on a
+side branch, but not drawn, so they were not merged: the drawn core would no longer match them. On
+the schematic at tt, 2.0 V peak, PCE was 83.39 % against 83.69 % without the mode, and the bias
+76.53 uA against 75.30 uA. At tt, EMF 1.6 V, the output reached 1.118 V from 0 V and from 1.5 V, 0.982
+of the passive pair's 1.139 V, under the 0.99 of the passive_ratio row. The detector's falling and
+rising levels on a slow ramp were 1.332 and 1.386 V at tt, 1.459 and 1.508 V at ss_cold, 1.319 and
+1.378 V at ss_hot and 1.181 and 1.244 V at ff_hot. The auxiliary rail was fed from the inputs instead
+of the switch wells, because at low amplitude the body-bias pair is off and a well floats (0.97 V
+with INP at 1.2 V and VOUT at 1.1 V). Fed from the wells, a cold start and a precharged run ended
+2.5 % apart. The rows that depend on it stay in ``signoff/pending``.
 
 The self-gated pair itself is caught at ss_cold, but in the sign-off fault run the patched copy
 released the P switch twice at ff_hot (1061.0 and 1066.1 ns), so that run gave no value and the pce
