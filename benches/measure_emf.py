@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure_rectify  # noqa: E402
-from measure_rectify import MeasureError, crossings, read_waveform, window_mean  # noqa: E402
+from measure_rectify import MeasureError, crossings, peak_amplitude, read_waveform, window_mean  # noqa: E402
 
 COLUMNS = ("time", "vin_p", "vin_n", "vout", "icoil", "iload", "gate_p", "gate_n")
 CIRCUITS = ("rectifier", "reference")
@@ -50,17 +50,6 @@ def check_settled(t, vout, bounds):
         raise MeasureError(f"output not settled: it moves {100 * drift:.3f} % over the window (at most {100 * SETTLED:g} %) "
                            f"about a mean of {window_mean(t, vout, bounds[0], bounds[-1]):.4f} V")
     return drift
-
-
-def peak_amplitude(t, vd, bounds):
-    """Mean over the window's half periods of the largest abs(Vd)."""
-    peaks = []
-    for first, last in zip(bounds[:-1], bounds[1:]):
-        inside = (t >= first) & (t <= last)
-        if not inside.any():
-            raise MeasureError(f"no samples between {first * 1e9:.3f} ns and {last * 1e9:.3f} ns")
-        peaks += [np.max(vd[inside]), np.max(-vd[inside])]
-    return float(np.mean(peaks))
 
 
 def efficiency(t, vd, wave, start, end):

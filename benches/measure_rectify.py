@@ -185,6 +185,17 @@ def release_timing(t, gate, vout, current, start, end, period, switch):
     return np.array(delays), lobes
 
 
+def peak_amplitude(t, vd, bounds):
+    """Mean over the window's half periods of the largest abs(Vd)."""
+    peaks = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        inside = (t >= first) & (t <= last)
+        if not inside.any():
+            raise MeasureError(f"no samples between {first * 1e9:.3f} ns and {last * 1e9:.3f} ns")
+        peaks += [np.max(vd[inside]), np.max(-vd[inside])]
+    return float(np.mean(peaks))
+
+
 def measure(wave):
     t = wave["time"]
     vd = wave["vin_p"] - wave["vin_n"]
@@ -207,14 +218,7 @@ def measure(wave):
     if not abs(drift) <= SETTLED:
         raise MeasureError(f"output not settled: it moves {100 * drift:.3f} % over the window (at most {100 * SETTLED:g} %)")
 
-    # Take the positive and negative peak of every period
-    peaks = []
-    for first, last in zip(bounds[:-1], bounds[1:]):
-        inside = (t >= first) & (t <= last)
-        if not inside.any():
-            raise MeasureError(f"no samples between {first * 1e9:.3f} ns and {last * 1e9:.3f} ns")
-        peaks += [np.max(vd[inside]), np.max(-vd[inside])]
-    vpeak = float(np.mean(peaks))
+    vpeak = peak_amplitude(t, vd, bounds)
 
     # Compute power and efficiency from the coil's and the load's own currents
     input_power = window_mean(t, vd * icoil, start, end)
