@@ -3,9 +3,10 @@ Low-supply mode
 
 Below a supply-ready level each switch gate is handed to the opposite input, so that the rectifier
 works as the passive cross-coupled pMOS pair on the same devices. Above the level the comparator and
-driver take over. This page describes the change to the core as it was put to review, and the
-changes that its review (L1 to L6 in ``doc/design_review.rst``) asked for. The mode is not built yet,
-so the core of this revision has no such mode.
+driver take over. This page describes the mode as it is built. Its first form was reviewed as L1 to
+L6 and the page was then read against the first schematic figures (M6 to M9), both in
+``doc/design_review.rst``. The handover timing in each half was changed after that reading and was
+reviewed again before it was built (N rows).
 
 Why
 ---
@@ -17,97 +18,151 @@ rectifier gives less than the same switches wired as a passive pair: at an EMF o
 the 0.5 um sg13_hv devices at 100 nA x W/L (``design/tables/vt_*.csv``): 1.25 V at tt 27 C, 1.42 V at
 ss 0 C, 1.29 V at ss 70 C and 1.04 V at ff 70 C, about 30 to 40 mV below each meeting point.
 
-So the ready level is set by a detector built from one pMOS and one nMOS threshold of the same devices,
-at or just above the meeting point, with hysteresis wider than the output ripple (24 mV peak to peak
-at tt, EMF 1.95 V).
+Blocks
+------
 
-Ready detector (floe_ready, one for the core)
-----------------------------------------------
-Ports: VDD, VSSA, VSUB (substrate, VSSP), READY, NREADY.
+.. list-table::
+   :header-rows: 1
 
-* ``P1``, a diode-connected sg13_hv_pmos from VDD to node A, and a long rhigh ``Rsense`` (about
-  2 Mohm) from A to VSSA. The current in the leg is about (VDD - abs(Vgs,P1))/Rsense, and A sits at
-  Rsense times that current.
-* ``N1``, an sg13_hv_nmos with its gate on A and source on VSSA, against ``P2``, a pMOS that mirrors
-  P1 at a ratio m. N1 wins once A exceeds the Vgs that carries m times the leg current, so the
-  detector switches at VDD = abs(Vgs,P1) + Vgs,N1, both at a few hundred nanoamperes, which is
-  Vtn + abs(Vtp) plus a few tens of millivolts at every corner.
-* Two inverters square N1's drain into NREADY (high below the level) and READY.
-* Hysteresis: an nMOS gated by NREADY shorts a part of Rsense while the supply is not ready. Once
-  READY rises, the short opens, Rsense grows, the leg current at a given A falls, so the level falls:
-  positive feedback, 40 to 60 mV wide at tt.
-* Everything returns through VSSA, so the bias row sees it. Budget: at most 3 uA at tt, 2.0 V peak
-  (VDD about 1.86 V), out of the 4.9 uA left under the 80 uA limit. The other 1.9 uA are kept for
-  the release work at the top of the range.
+   * - Cell
+     - File
+     - Count
+     - Ports
+     - Contents
+   * - floe_ready
+     - ``netlist/floe_ready.sp``
+     - one in the core
+     - VDD VSSA VSUB READY NREADY
+     - supply detector with hysteresis
+   * - floe_auxrail
+     - ``netlist/floe_auxrail.sp``
+     - one in the core
+     - INP INN VAUX VSUB
+     - two diode-connected pMOS from the inputs onto a cap_cmim
+   * - floe_enable
+     - ``netlist/floe_enable.sp``
+     - one per half
+     - IN OPP READY VDD VSSA VSUB EN ENB
+     - READY latched while the half's own input is low
+   * - floe_passgate
+     - ``netlist/floe_passgate.sp``
+     - one per half
+     - OPP GATE EN VAUX VSSA VSUB NW
+     - transmission gate from the opposite input to the switch gate, its nMOS gate made from EN on VAUX
+   * - floe_comparator
+     - ``netlist/floe_comparator.sp``
+     - one per half
+     - IN VDD VSSA VSUB STATE OUT EN
+     - as before, with a footer in the inverter's nMOS source and a pull-up on OUT, both gated by EN
+   * - floe_driver
+     - ``netlist/floe_driver.sp``
+     - one per half
+     - IN VDD VSSP OUT STATE EN ENB
+     - as before, with stage 3 split into a NAND with EN (stage-4 pMOS) and a NOR with ENB (stage-4 nMOS)
+
+Every new static path returns through VSSA, so the bias row sees it. The logic that switches only at a
+handover also returns through VSSA.
+
+Ready detector
+--------------
+A diode-connected sg13_hv_pmos (P1) from VDD to node A feeds a long rhigh leg (Rsense, about 2 Mohm) to
+VSSA. An nMOS (N1), gate on A, works against a pMOS (P2) that mirrors P1 at a ratio m. N1 wins once A
+exceeds the Vgs that carries m times the leg current, so the detector switches at
+VDD = abs(Vgs,P1) + Vgs,N1, both at a few hundred nanoamperes, which tracks Vtn + abs(Vtp) of the same
+devices. Two inverters square N1's drain into READY and NREADY. An nMOS gated by NREADY shorts part of
+Rsense while the supply is not ready. The shorter leg carries more current at the same VDD, so it needs a
+higher VDD to trip, and once READY rises the short opens and the level falls: positive feedback.
+
+The leg and node A form a low-pass of about a microsecond, so the detector sees the mean output rather
+than its 24 mV of ripple at 13.56 MHz. The hysteresis is still made wider than the ripple.
+
+Where the levels sit
+~~~~~~~~~~~~~~~~~~~~
+The rising level Vr decides the mode after a cold start, and the falling level Vf decides it after a
+precharge. For one state at every EMF:
+
+* Vr must lie above the meeting point at each corner, or the circuit hands over to the poorer mode,
+  falls back below Vf and cycles.
+* Vr must lie below the passive pair's output at 1.6 V peak (1.354 to 1.357 V) wherever the active
+  mode is the better one there (tt, ff_hot, and ss_hot if its meeting point allows), or the cold start
+  at 1.6 V peak ends passive at 0.846 of Vpeak.
+* Vf may lie a little below the meeting point. Between Vf and the meeting point the active output is
+  within about 0.5 % of the passive one, and only a precharged run that falls from above reaches it.
+
+So the targets are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Meeting point
+     - Vr target
+     - Vf target
+   * - tt
+     - 1.29 V
+     - 1.31 to 1.34 V
+     - Vr less 25 to 35 mV
+   * - ss_cold
+     - 1.45 V
+     - 1.47 to 1.52 V
+     - Vr less 25 to 35 mV
+   * - ss_hot
+     - to be measured
+     - above it, at most 1.34 V if it allows
+     - Vr less 25 to 35 mV
+   * - ff_hot
+     - below 1.13 V
+     - 1.15 to 1.34 V
+     - Vr less 25 to 35 mV
+
+The side branch's detector gave 1.386 V rising at tt, so a cold start at 1.6 V peak ended passive
+there (M7). Its levels are moved down by about 50 mV at tt and 35 mV at ss 0 C, and its hysteresis is
+narrowed from 54 to about 30 mV. At ss 0 C, 1.6 V peak, the meeting point (1.45 V) lies above the
+passive output (1.355 V), so the circuit stays passive there at about 0.846 of Vpeak, under the 0.85 of
+the cold-start state row. That row stays pending there with this analysis.
 
 Handover in each half
 ---------------------
-The handover is made at logic inputs. No device fights another.
+The mode of each half changes only while that half's own input is low, when its switch is off in both
+modes (gate on the opposite input, which is high, or gate at VDD). So no conduction is ever handed over
+and no device fights another.
 
-* Comparator: the inverter becomes a NAND of the tap and READY, a series nMOS (footer, wide, so the
-  turn-on edge loses little) and a parallel pMOS pull-up. With READY low the output is held at VDD and
-  the inverter draws no crowbar current.
-* Driver: stage 3 is split into a NAND of ``second`` and READY, which drives the stage-4 pMOS, and a
-  NOR of ``second`` and NREADY, which drives the stage-4 nMOS. With the supply not ready both stage-4
-  devices are off and the switch gate is released. Stage 4 itself, the power path into the 0.5 pF
-  switch gate, is unchanged.
-* Pass gate (floe_passgate, one per half): a transmission gate from the opposite input to the switch
-  gate, nMOS gated by NREADY and pMOS gated by READY. At 0 V of output both READY and NREADY are near
-  0 V, so the pMOS alone passes the opposite input's high level down to about abs(Vtp) and the switch
-  of the lower input is turned off from the first cycles. Once VDD exceeds Vtn, the nMOS passes the low
-  level and the gate follows the opposite input as in the passive pair. The pass pMOS's n-well is the
-  opposite switch's n-well (the higher of that input and VOUT), so its junctions never forward-bias.
+* floe_enable: a transmission gate from READY to a latch node L, its nMOS gated by the opposite input
+  and its pMOS by the half's own input, so it is transparent only while the own input is low and the
+  opposite input high. A weak keeper holds L for the rest of the period. EN is L, and ENB its inverse.
+  At 0 V of output every node is low, so EN is low and the half starts passive.
+* floe_passgate: an nMOS and a pMOS from the opposite input to the switch gate. The pMOS is gated by
+  EN, so it conducts from the first cycle, with its n-well on the opposite switch's well (the higher of
+  that input and VOUT). The nMOS is gated by PASS, the inverse of EN made by an inverter supplied from
+  VAUX, so that it passes the low level even while VOUT is below Vtn (L1).
+* floe_auxrail: VAUX is rectified from both inputs, not the switch wells, because at low amplitude the
+  body-bias pair is off and a well floats (M6). It supplies only the PASS inverters, so it carries no
+  DC current.
+* Comparator: with EN low the footer opens the inverter's pull-down and the pull-up holds OUT at VDD,
+  so the inverter draws no crowbar current. STATE then reads off. The footer is wide, so that it moves
+  the trip at the tap by well under a millivolt against the corners' spread of 25 mV there (L3); the
+  shift is measured by ``make trip-corners``.
+* Driver: with EN low the stage-3 NAND holds the stage-4 pMOS off and the NOR holds the stage-4 nMOS
+  off, so the switch gate is left to the pass gate. Stage 4 itself is unchanged.
 
-In the ready state the pass gate is off (nMOS gate at 0 V, pMOS gate at VDD), and the comparator and
-the driver work as before, except for the footer in the comparator's pull-down and the NAND and NOR
-in stage 3.
+A READY edge that arrives while a half conducts waits for the end of that conduction, and the other
+half changes half a period earlier or later. Each handover therefore replaces the delayed enables of
+L4, whose 5 to 10 ns was shorter than a release at 1.4 V and ss 0 C (M8).
+
+The pass gate is sized for how fast the switch gate must follow the opposite input, not for its DC
+drop (M6). The switch gate and the stage-4 drains are about 1 pF, and the gate should lag the opposite
+input's edge by no more than about 0.3 ns, so the pass gate has to stay near 300 ohm with VDD at 1.1 V.
 
 Expected behaviour
 ------------------
-* Below the meeting point the rectifier gives about what the passive pair gives (the review's concept
-  check with ideal switches reached 0.994 to 0.995 of the passive output).
-* Above the level plus the hysteresis, the comparator is in control, and its output is higher than the
-  passive pair's.
-* At ss_cold, 1.6 V peak, the meeting point (1.45 V) lies above the passive output (about 1.355 V), so
-  the circuit stays passive there, at about 0.846 Vpeak, under the 0.85 of the project's cold-start
-  state row.
-* A cold start and a precharged run end in the same state at every EMF outside a band of the
-  hysteresis' width just above the meeting point. In that band the two states differ by the gap
-  between the curves, about 2 % at tt.
+* Below the level the rectifier gives at least 0.99 of the passive pair's output at the same EMF.
+* Above it the comparator is in control, and its output is higher than the passive pair's.
+* A cold start and a precharged run end in the same state at every EMF outside a band between Vf and
+  Vr, and within it the two states differ by less than the gap between the curves.
 
 Costs
 -----
-* Bias: the detector's leg and mirror, about 1 to 3 uA at tt.
-* Gate drive: the NAND and NOR in stage 3 and the pass gate's capacitance at the switch gate, a few
-  tenths of a point of PCE.
-* Turn-on and release: the comparator's footer and the stage-3 series devices add a few tenths of a
-  nanosecond. The release's timed edge (switch gate rising) goes through the stage-3 NAND's series
-  nMOS, which is widened to match the old stage-3 nMOS.
-* Area: the detector's 2 Mohm of rhigh (about 0.5 um x 700 um, folded) and about twenty small devices.
-
-After the review
-----------------
-The review ran the detector and a forced-input model of the gate hold at the four corners and found
-six faults. The design to be built is changed as follows.
-
-* Gate hold below Vtn (L1, L2). With NREADY at most VOUT, the pass nMOS has no drive while VOUT is
-  below Vtn, the pass pMOS holds the gate only down to about abs(Vtp), and a cold start stalls near
-  0.4 V (tt) and 0.25 V (ss 0 C). A small auxiliary rail (VAUX) is therefore rectified from the two
-  switch n-wells (the higher of each input and VOUT) through two small diode-connected pMOS onto a
-  few pF. The inverter that makes the pass nMOS gate runs from VAUX, so that gate sits near Vpeak from
-  the first cycles. The pass nMOS is sized to sink the switch gate's displacement current (about
-  70 uA at 1.6 V peak) with a drop well under abs(Vtp).
-* Footer (L3). A footer of ten times the inverter nMOS moves the trip at X by up to 5.4 mV across
-  corners and supply, against the 1.0 mV budget. The footer stays only if its trip spread is under
-  0.5 mV in the comparator's trip sweep, otherwise the crowbar in the not-ready state (about 1.5 uA at
-  VDD 1.35 V, tt) is recorded and the footer is left out.
-* Break before make (L4). READY rising in mid-conduction would turn the stage-4 pMOS on while the pass
-  nMOS still holds the gate low. The detector block therefore gives a driver enable that rises a
-  delay after READY and falls with it, and a pass enable that falls with READY's rise and rises a
-  delay after READY falls. The delay is longer than the comparator and driver delay at ss 0 C near the
-  level (about 5 ns). In the gap the switch gate floats and holds its charge.
-* Level placement (L5). The falling level sits at the meeting point plus half the output ripple plus
-  three sigma of the detector's offset, at every corner, and the rising level a hysteresis above it.
-  A rising level below the meeting point would give a limit cycle.
-* ss_cold at 1.6 V peak (L6). The circuit stays passive there at about 0.846 Vpeak, under the
-  cold-start state row's 0.85. That row stays pending there with this analysis and its best figure.
+The bias of the mode is kept in one table in the README, with the detector's leg and mirror in it
+(at most 1.5 uA at tt, 2.0 V peak). The NAND and NOR in stage 3 and the pass gate's capacitance at the
+switch gate cost a few tenths of a point of PCE, and the footer and stage-3 series devices a few tenths
+of a nanosecond of turn-on and release.
