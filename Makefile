@@ -47,9 +47,9 @@ sizes:
 	$(PYTHON) design/size.py --derive-only
 	git diff --quiet -- design/sizes.json || { echo "design/sizes.json differs from its derivation"; exit 1; }
 
-# One bench at one corner, schematic, no mismatch samples
-rectify:
-	signoff sim $(CONFIG) rectify --corner $(CORNER) --samples 0 $(AT)
+# One bench at one corner and one amplitude (2.0 V peak unless VDD is set), extracted core, no mismatch samples
+rectify: extract
+	signoff sim $(CONFIG) rectify --corner $(CORNER) --samples 0 --at vdd=$(or $(VDD),2.0)
 
 startup:
 	signoff sim $(CONFIG) startup --corner $(CORNER) $(AT)

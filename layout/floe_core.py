@@ -555,6 +555,168 @@ def half_block(kit, devices):
     return cell, centre, ports
 
 
+# rows of small devices, each terminal brought up on Metal3 to a Metal4 track of its net
+
+NETLIST = os.path.join(ROOT, "netlist")
+UNITS = {"u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6, "f": 1e-9}
+
+
+def number(text):
+    text = text.lower()
+    if text[-1] in UNITS:
+        return float(text[:-1]) * UNITS[text[-1]]
+    return float(text)
+
+
+def subckt_devices(block, nets=None):
+    """The devices of one leaf subcircuit, with its ports renamed to nets and inner nodes prefixed."""
+    lines = open(os.path.join(NETLIST, f"{block}.sp")).read().splitlines()
+    devices, ports, inside = [], [], False
+    for line in lines:
+        words = line.split("*")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1] == block:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            nodes = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            devices.append({"instance": words[0], "model": nodes[-1], "nodes": nodes[:-1],
+                            **{key: number(value) for key, value in values.items()}})
+    if not ports:
+        raise SystemExit(f"no subcircuit {block} in netlist/{block}.sp")
+    rename = dict(zip(ports, nets or ports))
+    prefix = block.replace("floe_", "") + "_"
+    for device in devices:
+        device["nodes"] = [rename.get(node, prefix + node) for node in device["nodes"]]
+    return devices
+
+
+def mos_cell(kit, device):
+    return kit.mos(device["model"], device["w"], device["l"], int(device.get("ng", 1)))
+
+
+class Track:
+    def __init__(self, y, x0, x1):
+        self.y, self.x0, self.x1 = y, x0, x1
+
+    def box(self, level=M4):
+        return (self.x0, self.y - 0.15, self.x1, self.y + 0.15, level)
+
+
+def track_levels(spans, gap=1.2):
+    """Greedy packing of net spans onto tracks; returns the level of each net."""
+    levels, ends = {}, []
+    for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
+        level = next((index for index, end in enumerate(ends) if end < lo - gap), None)
+        if level is None:
+            ends.append(hi)
+            level = len(ends) - 1
+        else:
+            ends[level] = hi
+        levels[net] = level
+    return levels
+
+
+def device_row(cell, kit, devices, x0, y0, pins=None, gap=1.6, pitch=0.8):
+    """Small MOS side by side from x0 with their gate bars on top, and a channel of Metal4 tracks above.
+
+    Each pMOS group of one bulk net gets its own n-well with an ntap at its left, and each nMOS group a
+    ptap. pins maps a net to the x of a Metal3 column that the caller brings to the channel from outside.
+    Returns the channel's track y for every net, and the row's extent."""
+    stubs = []
+    x = x0
+    previous_bulk = None
+    row_top = y0
+    for device in devices:
+        kind = "p" if "pmos" in device["model"] else "n"
+        drain, gate, source, bulk = device["nodes"]
+        if (kind, bulk) != previous_bulk:
+            # tap of the group's bulk at its left
+            if previous_bulk is not None:
+                x += 1.2 if previous_bulk[0] == kind == "n" else 2.6
+            tap_strip(cell, x, x + 1.0, y0, substrate=(kind == "n"), stack_x=[x + 0.5], top=M3)
+            stubs.append((x + 0.5, y0 + 0.9, bulk, False))
+            if kind == "p":
+                device["well_from"] = x - 0.8
+            group_start = x - 0.8
+            x += 1.0 + 1.0
+            previous_bulk = (kind, bulk)
+        mos = Mos(cell, kit, mos_cell(kit, device), x, y0, gates=("top",), even_band="lower")
+        device["placed"] = mos
+        stubs.append((mos.band["even"][0] + 0.25, mid(mos.band["even"]), source, True))
+        stubs.append((mos.band["odd"][0] + 0.25, mid(mos.band["odd"]), drain, True))
+        gate_x = mos.x1 + 0.75
+        extend(cell, mos.gate["top"], gate_x + 0.25)
+        stubs.append((gate_x, mid(mos.gate["top"]), gate, True))
+        if kind == "p":
+            rect(cell, NWELL, group_start, y0 - 0.8, mos.x1 + 1.45, mos.y1 + 1.4)
+        row_top = max(row_top, mos.y1 + 0.64)
+        x = gate_x + gap
+    x_end = x - gap + 0.6
+
+    # channel tracks
+    base = snap(row_top + 1.2)
+    spans = {}
+    for xc, _, net, _ in stubs:
+        lo, hi = spans.get(net, (xc, xc))
+        spans[net] = (min(lo, xc), max(hi, xc))
+    for net, xc in (pins or {}).items():
+        lo, hi = spans.get(net, (xc, xc))
+        spans[net] = (min(lo, xc), max(hi, xc))
+    levels = track_levels(spans)
+    tracks = {}
+    for net, (lo, hi) in spans.items():
+        y = snap(base + pitch * levels[net])
+        rect(cell, METAL[M4], lo - 0.3, y - 0.15, hi + 0.3, y + 0.15)
+        tracks[net] = Track(y, lo - 0.3, hi + 0.3)
+    for xc, y_from, net, on_metal2 in stubs:
+        y = tracks[net].y
+        rect(cell, METAL[M3], xc - 0.15, y_from - 0.15, xc + 0.15, y + 0.15)
+        if on_metal2:
+            land(cell, xc, y_from, M2, width=0.3, height=0.19)
+        land(cell, xc, y, M3, width=0.3, height=0.19)
+    for net, xc in (pins or {}).items():
+        land(cell, xc, tracks[net].y, M3, width=0.3, height=0.19)
+    top = base + pitch * (max(levels.values()) + 1)
+    return tracks, (x0, y0, x_end, top)
+
+
+def device_rows(cell, kit, rows, x0, y0, external, pin_pitch=0.8, row_gap=1.6):
+    """Rows of small devices stacked from y0, with a bundle of Metal3 pin columns at x0.
+
+    A net gets a pin column where it leaves the block (external) or is used in more than one row; each
+    row's track of that net runs left to its column. Returns each pin's x and the block's extent."""
+    used = [{node for device in row for node in device["nodes"]} for row in rows]
+    shared = [net for net in sorted(set().union(*used)) if sum(net in nets for nets in used) > 1]
+    pinned = list(external) + [net for net in shared if net not in external]
+    pins = {net: snap(x0 + pin_pitch * index) for index, net in enumerate(pinned)}
+    x_rows = snap(x0 + pin_pitch * len(pinned) + 1.0)
+
+    # rows, each with its channel
+    y = y0
+    reach = {}
+    right = x_rows
+    for row, nets in zip(rows, used):
+        tracks, (_, _, x_end, top) = device_row(cell, kit, row, x_rows, y,
+                                                pins={net: pins[net] for net in nets if net in pins})
+        for net in nets & set(pins):
+            low, high = reach.get(net, (tracks[net].y, tracks[net].y))
+            reach[net] = (min(low, tracks[net].y), max(high, tracks[net].y))
+        right = max(right, x_end)
+        y = snap(top + row_gap)
+
+    # pin columns: from the bottom edge for external nets, between channels for shared ones
+    for net, xc in pins.items():
+        low, high = reach[net]
+        if net in external:
+            low = y0 - 0.6
+        rect(cell, METAL[M3], xc - 0.15, low - 0.15, xc + 0.15, high + 0.15)
+    return pins, (x0, y0, right, y)
+
+
 def label(cell, name, box):
     x0, y0, x1, y1, level = box
     layer, _ = METAL[level]
