@@ -10,7 +10,7 @@ AT = $(if $(VDD),--at vdd=$(VDD),)
 JOBS ?= 2
 EMF_OPTIONS ?=
 
-.PHONY: all check test layout extract layout-picture signoff tables sizes rectify startup trip trip-corners release crossings plots sweep emf-sweep clean
+.PHONY: all check test layout extract layout-picture signoff tables sizes rectify startup trip ready trip-corners release crossings plots sweep emf-sweep clean
 
 all: check
 
@@ -56,6 +56,9 @@ startup:
 
 trip:
 	$(PYTHON) benches/run_corner.py benches/trip.sp $(CORNER)
+
+ready:
+	$(PYTHON) benches/run_corner.py benches/ready.sp $(CORNER)
 
 release:
 	$(PYTHON) benches/run_corner.py benches/release.sp $(CORNER)
