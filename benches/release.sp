@@ -18,14 +18,14 @@ floe-bridge comparator release testbench
 Vsupply VDD 0 {supply}
 Vin IN 0 PWL(0 0 5n 0 {5n+(supply+0.2)/edge} {supply+0.2} 17n {supply+0.1} 42n {supply+0.1} 62n {supply+0.1-slope*20n})
 Vsense_vssa VSSA 0 0
-Xcompare IN VDD VSSA 0 STATE compare floe_comparator
-Xdrive compare VDD 0 gate STATE floe_driver
+Xcompare IN VDD VSSA 0 STATE compare VDD floe_comparator
+Xdrive compare VDD 0 gate STATE VDD 0 floe_driver
 Xgate_load gate 0 cap_cmim w=18u l=18u
 
 * settled copy on the plateau's level, for the edge residue at the tap
 Vin_settled IN_settled 0 {supply+0.1}
-Xsettled IN_settled VDD VSSA 0 VDD compare_settled floe_comparator
-Xdrive_settled compare_settled VDD 0 gate_settled spare floe_driver
+Xsettled IN_settled VDD VSSA 0 VDD compare_settled VDD floe_comparator
+Xdrive_settled compare_settled VDD 0 gate_settled spare VDD 0 floe_driver
 
 .control
 set num_threads=1

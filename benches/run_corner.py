@@ -28,7 +28,7 @@ CORNERS = {
 }
 
 
-def deck_text(deck, corner, vdd):
+def deck_text(deck, corner, vdd, params=()):
     process, temp, passive = CORNERS[corner]
     lines = deck.read_text().splitlines()
     # point relative includes at the deck's own folder, since ngspice runs in the run folder
@@ -40,8 +40,12 @@ def deck_text(deck, corner, vdd):
         f".lib {MODELS}/models/cornerCAP.lib cap_{passive}",
         f".temp {temp}",
     ]
-    # the last .param wins, so the amplitude goes after the deck's defaults
-    body = body.replace("\n.end", f"\n.param vdd={vdd}\n.end") if vdd else body
+    # the last .param wins, so the amplitude and overrides go just before the closing .end,
+    # never before .endc or .ends
+    overrides = [f"vdd={vdd}"] if vdd else []
+    overrides += list(params)
+    lines = "".join(f".param {item}\n" for item in overrides)
+    body = re.sub(r"(?m)^\.end\s*\Z", lambda match: lines + match[0], body)
     return "\n".join(header) + "\n" + body + "\n"
 
 
@@ -50,15 +54,18 @@ def main():
     parser.add_argument("deck", type=Path)
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("--vdd", type=float, help="target amplitude in volts peak")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="override a .param of the deck, for example supply=1.35")
     parser.add_argument("--out", type=Path, default=ROOT / "build/benches")
     args = parser.parse_args()
 
     # Prepare the run folder
     name = f"{args.deck.stem}_{args.corner}" + (f"_{args.vdd:g}" if args.vdd else "")
+    name += "".join(f"_{item.replace('=', '')}" for item in args.param)
     folder = args.out / name
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck_text(args.deck.resolve(), args.corner, args.vdd))
+    (folder / "run.sp").write_text(deck_text(args.deck.resolve(), args.corner, args.vdd, args.param))
 
     # Run ngspice, one thread
     print(f"run_corner: {args.deck} at {args.corner} in {folder}", file=sys.stderr, flush=True)

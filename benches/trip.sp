@@ -12,8 +12,8 @@ Vsupply VDD 0 1.8
 Vin IN 0 1.8
 Vstate STATE 0 0
 Vsense_vssa VSSA 0 0
-Xcompare IN VDD VSSA 0 STATE compare floe_comparator
-Xdrive compare VDD 0 gate spare floe_driver
+Xcompare IN VDD VSSA 0 STATE compare VDD floe_comparator
+Xdrive compare VDD 0 gate spare VDD 0 floe_driver
 Cgate gate 0 1.1p
 
 .control

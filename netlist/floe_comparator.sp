@@ -1,6 +1,6 @@
 * floe-bridge comparator
 
-.subckt floe_comparator IN VDD VSSA VSUB STATE OUT
+.subckt floe_comparator IN VDD VSSA VSUB STATE OUT EN
 * main divider
 * about 34 kohm holds the mean divider current near 27 uA; with the speed-up capacitor the tap time constant is about 8 ns
 * the ratio of 0.475 moves the release trip about 5 % above VDD, ahead of the comparator's lag
@@ -23,5 +23,13 @@ Xspeedup IN tap cap_cmim w=24u l=24u
 * L = 0.5 um is where the thresholds of sg13_hv_nmos and sg13_hv_pmos lie closest; Wp/Wn = 4.6 as tuned in the whole rectifier
 * about 45 uA at the trip while its switch conducts
 Xinv_p OUT tap VDD VDD sg13_hv_pmos w=18.4u l=0.5u ng=2
-Xinv_n OUT tap VSSA VSUB sg13_hv_nmos w=4u l=0.5u ng=1
+Xinv_n OUT tap foot VSUB sg13_hv_nmos w=4u l=0.5u ng=1
+
+* enable
+* the footer opens the pull-down while EN is low, so the inverter draws no crowbar current at any IN
+* 720 um because the trip current reaches a few hundred uA at 2.4 V; its drop there moves the trip at IN
+* by about 0.8 mV at ff_hot, and the shift falls as 1/W
+Xfooter foot EN VSSA VSUB sg13_hv_nmos w=720u l=0.5u ng=72
+* only holds OUT at VDD against leakage while EN is low; small, so OUT keeps its load
+Xhold OUT EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 .ends floe_comparator
