@@ -64,6 +64,20 @@ DRIVER_LAST_PMOS_SHARE = 0.8
 TURN_ON_WIDENING = 1.5
 STAGE1_PULL_UP_WIDENING = 2.0
 STAGE2_PULL_DOWN_WIDENING = 3.0
+# stage 3 split into a NAND with EN (stage-4 pMOS) and a NOR with ENB (stage-4 nMOS), widths and fingers as
+# sized in the driver bench; each half starts from the old stage 3's share of its own stage-4 gate
+STAGE3_GATES = (
+    ("Xnand_p", "sg13_hv_pmos", 76.0, 10, "stage-4 pMOS share of stage 3's pull-up"),
+    ("Xnand_n", "sg13_hv_nmos", 18.0, 2, "release pull-down, the timed edge"),
+    ("Xnand_en", "sg13_hv_nmos", 160.0, 20, "static enable at VSSP, wide so the pair is nearly Xnand_n alone"),
+    ("Xnand_hold", "sg13_hv_pmos", 1.0, 1, "holds the stage-4 pMOS off while EN is low"),
+    ("Xnor_n", "sg13_hv_nmos", 14.0, 2, "release pull-down of the stage-4 nMOS gate"),
+    ("Xnor_p", "sg13_hv_pmos", 48.0, 6, "stage-4 nMOS share of stage 3's pull-up, the turn-on edge"),
+    ("Xnor_en", "sg13_hv_pmos", 240.0, 30, "static enable at VDD, wide so the pair is nearly Xnor_p alone"),
+    ("Xnor_hold", "sg13_hv_nmos", 1.0, 1, "holds the stage-4 nMOS off while ENB is high"),
+)
+FOOTER_W_UM = 720.0
+FOOTER_NG = 36
 MAIN_RESISTOR_W_UM = 4.0
 TAP_WIRE_FF = 10.0
 GATE_WIRE_FF = 50.0
@@ -608,10 +622,17 @@ def size_driver(design, tables, switch):
                 f"stage 4) because a fast turn-on keeps the input's overshoot small.")
     report_driver_delays(design, tables, stages, inputs, loads)
 
-    # list the stages
+    # list the stages, stage 3 as its NAND and NOR
     for stage, item in enumerate(stages, start=1):
         design.choose(f"driver_stage{stage}_wn_um", round(item["wn"], 2), f"{item['ng_n']} finger(s)")
         design.choose(f"driver_stage{stage}_wp_um", round(item["wp"], 2), f"{item['ng_p']} finger(s)")
+        if stage == 3:
+            share = stages[3]["wp"] / (stages[3]["wp"] + stages[3]["wn"])
+            design.note(f"Stage 3 is split for the low-supply mode: a NAND with EN drives the stage-4 pMOS "
+                        f"({share:.2f} of its gate) and a NOR with ENB the stage-4 nMOS.")
+            for instance, kind, width, count, reason in STAGE3_GATES:
+                design.device("floe_driver", instance, kind, width, DRIVER_L_UM, count, reason)
+            continue
         design.device("floe_driver", f"Xstage{stage}_n", "sg13_hv_nmos", item["wn"], DRIVER_L_UM, item["ng_n"],
                       f"stage {stage}, Wp/Wn = {item['wp'] / item['wn']:.2f}")
         design.device("floe_driver", f"Xstage{stage}_p", "sg13_hv_pmos", item["wp"], DRIVER_L_UM, item["ng_p"],
@@ -714,6 +735,8 @@ def list_comparator_devices(design, comparator, divider, capacitors):
                   f"trip current {comparator['i_trip']:.0f} uA at tt 27 C, 1.8 V")
     design.device("floe_comparator", "Xinv_p", "sg13_hv_pmos", comparator["wp"], comparator["l"], comparator["ng_p"],
                   f"Wp/Wn = {comparator['ratio']:g} from whole-circuit simulation")
+    design.device("floe_comparator", "Xfooter", "sg13_hv_nmos", FOOTER_W_UM, comparator["l"], FOOTER_NG,
+                  "low-supply enable in the inverter's source, its drop moves the trip at IN by under 1 mV")
     design.device("floe_comparator", "Xmain_top", "rhigh", top["w"], top["l"], None,
                   f"{top['r'] / 1e3:.2f} kohm, k = {DIVIDER_K_ON:g}")
     design.device("floe_comparator", "Xmain_bottom", "rhigh", bottom["w"], bottom["l"], None,

@@ -282,14 +282,15 @@ def bodybias_block(cell, kit, devices, switch, y):
 
 
 def driver_stages(devices):
-    """The comparator inverter, then the driver's stages, as (pMOS, nMOS) pairs."""
+    """The comparator inverter, then the driver's inverter stages, as (pMOS, nMOS) pairs.
+
+    Stage 3 is a NAND and a NOR with the enables, drawn with the low-supply logic, so the row leaves a slot
+    for its two outputs before stage 4."""
     driver = devices["floe_driver"]
     comparator = devices["floe_comparator"]
     stages = [(comparator["Xinv_p"], comparator["Xinv_n"])]
-    index = 1
-    while f"Xstage{index}_p" in driver:
+    for index in (1, 2, 4):
         stages.append((driver[f"Xstage{index}_p"], driver[f"Xstage{index}_n"]))
-        index += 1
     return stages
 
 
@@ -302,10 +303,19 @@ def source_drop(cell, band, bus_y, width):
 
 
 def driver_block(cell, kit, devices, x, p_top, n_bottom, buses):
-    """Inverter and driver stages side by side, pMOS row below the nMOS row, each output on a Metal3 column."""
+    """Inverter and driver stages side by side, pMOS row below the nMOS row, each output on a Metal3 column.
+
+    Before the last stage a slot holds the columns of its two gates (pgate, ngate), which stage 3 drives from
+    above. Returns the stages and the x of every column that rises to the low-supply logic."""
     stages = []
     previous = None
-    for p_device, n_device in driver_stages(devices):
+    pairs = driver_stages(devices)
+    rising = {}
+    for index, (p_device, n_device) in enumerate(pairs):
+        last = index == len(pairs) - 1
+        if last:
+            rising["pgate"], rising["ngate"] = snap(x + 0.2), snap(x + 1.4)
+            x = snap(x + 3.0)
         p_h = p_device["w_um"] / p_device["ng"]
         p = Mos(cell, kit, placed(kit, p_device), x, p_top - p_h, gates=("top",), even_band="lower")
         n = Mos(cell, kit, placed(kit, n_device), x, n_bottom, gates=("bottom",), even_band="upper")
@@ -316,20 +326,32 @@ def driver_block(cell, kit, devices, x, p_top, n_bottom, buses):
         extend(cell, n.band["odd"], column + 0.3)
         drop(cell, column, mid(p.band["odd"]), mid(n.band["odd"]))
 
-        # input from the previous column
+        # input from the previous column, or from the slot's gate columns
+        sources = {"p": rising["pgate"], "n": rising["ngate"]} if last else {"p": previous, "n": previous}
         if previous is not None:
-            for gate in (p.gate["top"], n.gate["bottom"]):
-                extend(cell, gate, previous - 0.3)
-                drop(cell, previous, mid(gate), mid(gate))
+            for side, gate in (("p", p.gate["top"]), ("n", n.gate["bottom"])):
+                extend(cell, gate, sources[side] - 0.3)
+                drop(cell, sources[side], mid(gate), mid(gate))
 
-        # sources: pMOS to VDD below, nMOS to VSSP above (the inverter's to VSSA)
+        # sources: pMOS to VDD below, nMOS to VSSP above; the inverter's nMOS rises to its footer
         width = min(1.0, max(0.5, p.width / 3))
         p_drop = source_drop(cell, p.band["even"], buses["VDD"], width)
-        n_drop = source_drop(cell, n.band["even"], buses["VSSA" if previous is None else "VSSP"], width)
+        if previous is None:
+            n_drop = band_x(n.band["even"])
+            via_array(cell, VIA[M2], n_drop - width / 2, n.band["even"][1], n_drop + width / 2, n.band["even"][3],
+                      0.19, 0.29, 0.06)
+            rising["foot"] = n_drop
+            rising["compare"] = column
+        else:
+            n_drop = source_drop(cell, n.band["even"], buses["VSSP"], width)
+        if index == 2:
+            rising["second"] = column
+        if last:
+            rising["gate"] = column
         stages.append({"p": p, "n": n, "column": column, "drops": (p_drop, n_drop)})
         previous = column
         x = column + 1.5
-    return stages
+    return stages, rising
 
 
 def divider_block(cell, kit, devices, x, y, columns):
@@ -458,7 +480,7 @@ def half_block(kit, devices):
     x_rows = x_tap + 2.0
 
     print("placing the comparator inverter and the driver", flush=True)
-    stages = driver_block(cell, kit, devices, x_rows, p_top, n_bottom, buses)
+    stages, rising = driver_block(cell, kit, devices, x_rows, p_top, n_bottom, buses)
     inverter, last = stages[0], stages[-1]
     rows_x0 = x_rows
     rows_x1 = last["column"] + 0.6

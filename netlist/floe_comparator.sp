@@ -29,7 +29,7 @@ Xinv_n OUT tap foot VSUB sg13_hv_nmos w=4u l=0.5u ng=1
 * the footer opens the pull-down while EN is low, so the inverter draws no crowbar current at any IN
 * 720 um because the trip current reaches a few hundred uA at 2.4 V; its drop there moves the trip at IN
 * by about 0.8 mV at ff_hot, and the shift falls as 1/W
-Xfooter foot EN VSSA VSUB sg13_hv_nmos w=720u l=0.5u ng=72
+Xfooter foot EN VSSA VSUB sg13_hv_nmos w=720u l=0.5u ng=36
 * only holds OUT at VDD against leakage while EN is low; small, so OUT keeps its load
 Xhold OUT EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 .ends floe_comparator
