@@ -1,0 +1,22 @@
+* floe-bridge passive-mode pass gate
+
+.subckt floe_passgate OPP GATE EN VAUX VSSA VSUB NW
+* pass pMOS, gated by EN
+* W/L = 16 holds the active-mode leakage at OPP = VOUT + 0.3 V near 7 nA at ff 70 C
+* L = 1 um halves the leakage per square against 0.5 um for a sixth less drive
+Xpass_p GATE EN OPP NW sg13_hv_pmos w=16u l=1u ng=2
+
+* pass nMOS, gated by PASS
+* carries the falling edge, where the switch turns on; PASS at VAUX gives it little overdrive, so it is wide
+Xpass_n GATE PASS OPP VSUB sg13_hv_nmos w=120u l=0.6u ng=12
+
+* PASS inverter on VAUX
+* it only moves PASS at a handover
+Xinvert_p PASS EN VAUX VAUX sg13_hv_pmos w=4u l=0.5u ng=1
+Xinvert_n PASS EN VSSA VSUB sg13_hv_nmos w=1u l=0.6u ng=1
+
+* PASS hold capacitor
+* The pass nMOS channel would pull PASS down by about 0.15 V at each falling edge. About 1 pF to VAUX
+* holds it, so that the nMOS keeps its overdrive through the edge.
+Xhold PASS VAUX cap_cmim w=26u l=26u
+.ends floe_passgate
