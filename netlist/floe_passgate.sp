@@ -8,7 +8,8 @@ Xpass_p GATE EN OPP NW sg13_hv_pmos w=16u l=1u ng=2
 
 * pass nMOS, gated by PASS
 * carries the falling edge, where the switch turns on; PASS at VAUX gives it little overdrive, so it is wide
-Xpass_n GATE PASS OPP VSUB sg13_hv_nmos w=120u l=0.6u ng=12
+* 200 um holds the ratio to the passive pair above 0.993 at ss 0 C, EMF 1.6 V (120 um gave 0.992)
+Xpass_n GATE PASS OPP VSUB sg13_hv_nmos w=200u l=0.6u ng=20
 
 * PASS inverter on VAUX
 * it only moves PASS at a handover
