@@ -11,17 +11,17 @@ floe-bridge passive-mode testbench, rectifier in its passive mode beside the pas
 * The comparators and drivers are left out except for what loads the switch gates and the inputs in this
 * mode: each comparator with STATE at 0 V, and the stage-4 devices of each driver held off.
 .subckt floe_passive_mode INP INN VOUT VDD VSSA VSSP EN
-Xcompare_p INP VDD VSSA VSSP VSSA compare_p floe_comparator
+Xcompare_p INP VDD VSSA VSSP VSSA compare_p EN floe_comparator
 Xstage4_p_up gate_p VDD VDD VDD sg13_hv_pmos w=240u l=0.5u ng=24
 Xstage4_p_down gate_p VSSP VSSP VSSP sg13_hv_nmos w=160u l=0.5u ng=16
-Xpass_p INN gate_p EN vaux VSSA VSSP well_n floe_passgate
+Xpass_p INN gate_p EN vaux VDD VSSA VSSP floe_passgate
 Xwell_p INP VOUT well_p floe_bodybias
 Xswitch_p INP VOUT gate_p well_p floe_pswitch
 
-Xcompare_n INN VDD VSSA VSSP VSSA compare_n floe_comparator
+Xcompare_n INN VDD VSSA VSSP VSSA compare_n EN floe_comparator
 Xstage4_n_up gate_n VDD VDD VDD sg13_hv_pmos w=240u l=0.5u ng=24
 Xstage4_n_down gate_n VSSP VSSP VSSP sg13_hv_nmos w=160u l=0.5u ng=16
-Xpass_n INP gate_n EN vaux VSSA VSSP well_p floe_passgate
+Xpass_n INP gate_n EN vaux VDD VSSA VSSP floe_passgate
 Xwell_n INN VOUT well_n floe_bodybias
 Xswitch_n INN VOUT gate_n well_n floe_pswitch
 
@@ -86,7 +86,7 @@ echo "emf_v vout_v vout_ref_v vout_ratio vpeak_v vpeak_ref_v lag_p_ns lag_n_ns v
 foreach emf_value $emf_list
   alterparam emf = $emf_value
   reset
-  save v(INP) v(INN) v(VOUT) v(REF_INP) v(REF_INN) v(REF_VOUT) v(xdut.gate_p) v(xdut.gate_n) v(xdut.well_p) v(xdut.well_n) v(xdut.vaux) i(Vsense_vdd)
+  save v(INP) v(INN) v(VOUT) v(REF_INP) v(REF_INN) v(REF_VOUT) v(xdut.gate_p) v(xdut.gate_n) v(xdut.xpass_p.well) v(xdut.xpass_n.well) v(xdut.vaux) i(Vsense_vdd)
   tran 20p $&stop_time 0 50p
 
   * output of each circuit over the last five periods
@@ -141,10 +141,10 @@ foreach emf_value $emf_list
   meas tran vaux_min min v(xdut.vaux) from=$&window_start to=$&stop_time
 
   * highest forward bias of a pass pMOS p+ region against its well, over the whole run
-  let bias_p_opp = v(INN) - v(xdut.well_n)
-  let bias_p_gate = v(xdut.gate_p) - v(xdut.well_n)
-  let bias_n_opp = v(INP) - v(xdut.well_p)
-  let bias_n_gate = v(xdut.gate_n) - v(xdut.well_p)
+  let bias_p_opp = v(INN) - v(xdut.xpass_p.well)
+  let bias_p_gate = v(xdut.gate_p) - v(xdut.xpass_p.well)
+  let bias_n_opp = v(INP) - v(xdut.xpass_n.well)
+  let bias_n_gate = v(xdut.gate_n) - v(xdut.xpass_n.well)
   let forward_bias = vecmax(bias_p_opp)
   foreach junction bias_p_gate bias_n_opp bias_n_gate
     if vecmax($junction) gt forward_bias

@@ -69,15 +69,15 @@ STAGE2_PULL_DOWN_WIDENING = 3.0
 STAGE3_GATES = (
     ("Xnand_p", "sg13_hv_pmos", 76.0, 10, "stage-4 pMOS share of stage 3's pull-up"),
     ("Xnand_n", "sg13_hv_nmos", 18.0, 2, "release pull-down, the timed edge"),
-    ("Xnand_en", "sg13_hv_nmos", 160.0, 20, "static enable at VSSP, wide so the pair is nearly Xnand_n alone"),
-    ("Xnand_hold", "sg13_hv_pmos", 1.0, 1, "holds the stage-4 pMOS off while EN is low"),
+    ("Xnand_en", "sg13_hv_nmos", 80.0, 8, "static enable at VSSP, 4 x Xnand_n so the pair is nearly Xnand_n alone"),
+    ("Xnand_hold", "sg13_hv_pmos", 1.5, 1, "holds the stage-4 pMOS off while EN is low"),
     ("Xnor_n", "sg13_hv_nmos", 14.0, 2, "release pull-down of the stage-4 nMOS gate"),
     ("Xnor_p", "sg13_hv_pmos", 48.0, 6, "stage-4 nMOS share of stage 3's pull-up, the turn-on edge"),
-    ("Xnor_en", "sg13_hv_pmos", 240.0, 30, "static enable at VDD, wide so the pair is nearly Xnor_p alone"),
-    ("Xnor_hold", "sg13_hv_nmos", 1.0, 1, "holds the stage-4 nMOS off while ENB is high"),
+    ("Xnor_en", "sg13_hv_pmos", 120.0, 12, "static enable at VDD, 2.5 x Xnor_p so the pair is nearly Xnor_p alone"),
+    ("Xnor_hold", "sg13_hv_nmos", 1.5, 1, "holds the stage-4 nMOS off while ENB is high"),
 )
-FOOTER_W_UM = 720.0
-FOOTER_NG = 36
+FOOTER_W_UM = 360.0
+FOOTER_NG = 18
 MAIN_RESISTOR_W_UM = 4.0
 TAP_WIRE_FF = 10.0
 GATE_WIRE_FF = 50.0
@@ -736,7 +736,7 @@ def list_comparator_devices(design, comparator, divider, capacitors):
     design.device("floe_comparator", "Xinv_p", "sg13_hv_pmos", comparator["wp"], comparator["l"], comparator["ng_p"],
                   f"Wp/Wn = {comparator['ratio']:g} from whole-circuit simulation")
     design.device("floe_comparator", "Xfooter", "sg13_hv_nmos", FOOTER_W_UM, comparator["l"], FOOTER_NG,
-                  "low-supply enable in the inverter's source, its drop moves the trip at IN by under 1 mV")
+                  "low-supply enable in the inverter's source, its drop moves the trip at IN by under 2 mV")
     design.device("floe_comparator", "Xmain_top", "rhigh", top["w"], top["l"], None,
                   f"{top['r'] / 1e3:.2f} kohm, k = {DIVIDER_K_ON:g}")
     design.device("floe_comparator", "Xmain_bottom", "rhigh", bottom["w"], bottom["l"], None,

@@ -642,23 +642,38 @@ def track_levels(spans, gap=1.2):
     return levels
 
 
-def device_row(cell, kit, devices, x0, y0, pins=None, gap=1.6, pitch=0.8):
+def clear_of(x, width, keep_out, margin=1.0):
+    """The first x from x on where a span of width stays margin away from every keep-out column."""
+    moved = True
+    while moved:
+        moved = False
+        for column in keep_out:
+            if x - margin < column < x + width + margin:
+                x, moved = snap(column + margin), True
+    return x
+
+
+def device_row(cell, kit, devices, x0, y0, ends=None, keep_out=(), gap=1.6, pitch=0.8):
     """Small MOS side by side from x0 with their gate bars on top, and a channel of Metal4 tracks above.
 
     Each pMOS group of one bulk net gets its own n-well with an ntap at its left, and each nMOS group a
-    ptap. pins maps a net to the x of a Metal3 column that the caller brings to the channel from outside.
-    Returns the channel's track y for every net, and the row's extent."""
+    ptap. ends maps a net to (x, level): its track runs to x, with a via down to a Metal3 column (M3), up to
+    a Metal5 riser (M5), or none (a track that meets another at x). Devices stay clear of every Metal3 column
+    in keep_out. Returns the channel's track of every net and the row's extent."""
     stubs = []
+    ends = ends or {}
     x = x0
     previous_bulk = None
     row_top = y0
     for device in devices:
         kind = "p" if "pmos" in device["model"] else "n"
         drain, gate, source, bulk = device["nodes"]
+        width = device_width(kit, mos_cell(kit, device)) + 1.2
         if (kind, bulk) != previous_bulk:
             # tap of the group's bulk at its left
             if previous_bulk is not None:
                 x += 1.2 if previous_bulk[0] == kind == "n" else 2.6
+            x = clear_of(x, width + 2.8, keep_out, 1.6)
             tap_strip(cell, x, x + 1.0, y0, substrate=(kind == "n"), stack_x=[x + 0.5], top=M3)
             stubs.append((x + 0.5, y0 + 0.9, bulk, False))
             if kind == "p":
@@ -666,6 +681,8 @@ def device_row(cell, kit, devices, x0, y0, pins=None, gap=1.6, pitch=0.8):
             group_start = x - 0.8
             x += 1.0 + 1.0
             previous_bulk = (kind, bulk)
+        else:
+            x = clear_of(x, width, keep_out, 1.6 if kind == "p" else 1.0)
         mos = Mos(cell, kit, mos_cell(kit, device), x, y0, gates=("top",), even_band="lower")
         device["placed"] = mos
         stubs.append((mos.band["even"][0] + 0.25, mid(mos.band["even"]), source, True))
@@ -685,7 +702,7 @@ def device_row(cell, kit, devices, x0, y0, pins=None, gap=1.6, pitch=0.8):
     for xc, _, net, _ in stubs:
         lo, hi = spans.get(net, (xc, xc))
         spans[net] = (min(lo, xc), max(hi, xc))
-    for net, xc in (pins or {}).items():
+    for net, (xc, _) in ends.items():
         lo, hi = spans.get(net, (xc, xc))
         spans[net] = (min(lo, xc), max(hi, xc))
     levels = track_levels(spans)
@@ -700,41 +717,51 @@ def device_row(cell, kit, devices, x0, y0, pins=None, gap=1.6, pitch=0.8):
         if on_metal2:
             land(cell, xc, y_from, M2, width=0.3, height=0.19)
         land(cell, xc, y, M3, width=0.3, height=0.19)
-    for net, xc in (pins or {}).items():
-        land(cell, xc, tracks[net].y, M3, width=0.3, height=0.19)
+    for net, (xc, level) in ends.items():
+        if level is not None:
+            land(cell, xc, tracks[net].y, min(level, M4), width=0.3, height=0.19)
     top = base + pitch * (max(levels.values()) + 1)
     return tracks, (x0, y0, x_end, top)
 
 
-def device_rows(cell, kit, rows, x0, y0, external, pin_pitch=0.8, row_gap=1.6):
-    """Rows of small devices stacked from y0, with a bundle of Metal3 pin columns at x0.
+def device_rows(cell, kit, rows, x0, y0, pins=None, joins=None, risers=None, pin_pitch=0.8, row_gap=1.6):
+    """Rows of small devices stacked from y0, left to right from x0.
 
-    A net gets a pin column where it leaves the block (external) or is used in more than one row; each
-    row's track of that net runs left to its column. Returns each pin's x and the block's extent."""
+    pins maps a net to (x, y): a Metal3 column from y up to the net's highest track. A net used in more
+    than one row and not pinned gets a column of its own at x0. joins maps a net to the x where its tracks
+    end against another block's, and risers a net to the x of a Metal5 riser. Returns the pins and the
+    block's extent."""
+    pins, joins, risers = dict(pins or {}), joins or {}, risers or {}
     used = [{node for device in row for node in device["nodes"]} for row in rows]
-    shared = [net for net in sorted(set().union(*used)) if sum(net in nets for nets in used) > 1]
-    pinned = list(external) + [net for net in shared if net not in external]
-    pins = {net: snap(x0 + pin_pitch * index) for index, net in enumerate(pinned)}
-    x_rows = snap(x0 + pin_pitch * len(pinned) + 1.0)
+    shared = [net for net in sorted(set().union(*used))
+              if sum(net in nets for nets in used) > 1 and net not in pins and net not in joins and net not in risers]
+    for index, net in enumerate(shared):
+        pins[net] = (snap(x0 + pin_pitch * index), None)
+    x_rows = snap(x0 + pin_pitch * len(shared) + 1.0) if shared else x0
+    keep_out = [x for x, _ in pins.values()]
 
     # rows, each with its channel
     y = y0
     reach = {}
     right = x_rows
     for row, nets in zip(rows, used):
-        tracks, (_, _, x_end, top) = device_row(cell, kit, row, x_rows, y,
-                                                pins={net: pins[net] for net in nets if net in pins})
+        ends = {net: (pins[net][0], M3) for net in nets if net in pins}
+        ends.update({net: (joins[net], None) for net in nets if net in joins})
+        ends.update({net: (risers[net], M5) for net in nets if net in risers})
+        tracks, (_, _, x_end, top) = device_row(cell, kit, row, x_rows, y, ends=ends, keep_out=keep_out)
         for net in nets & set(pins):
             low, high = reach.get(net, (tracks[net].y, tracks[net].y))
             reach[net] = (min(low, tracks[net].y), max(high, tracks[net].y))
         right = max(right, x_end)
         y = snap(top + row_gap)
 
-    # pin columns: from the bottom edge for external nets, between channels for shared ones
-    for net, xc in pins.items():
+    # pin columns
+    for net, (xc, y_from) in pins.items():
+        if net not in reach:
+            raise SystemExit(f"pin {net} is used by no row")
         low, high = reach[net]
-        if net in external:
-            low = y0 - 0.6
+        if y_from is not None:
+            low = min(low, y_from)
         rect(cell, METAL[M3], xc - 0.15, low - 0.15, xc + 0.15, high + 0.15)
     return pins, (x0, y0, right, y)
 

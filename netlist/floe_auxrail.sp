@@ -1,12 +1,17 @@
 * floe-bridge auxiliary rail
 
 .subckt floe_auxrail INP INN VAUX VSUB
-* rectifying diodes
-* diode-connected pMOS, well on VAUX; with no DC load the rail is set by the input peaks of the cold start
-Xdiode_p VAUX VAUX INP VAUX sg13_hv_pmos w=16u l=0.5u ng=2
-Xdiode_n VAUX VAUX INN VAUX sg13_hv_pmos w=16u l=0.5u ng=2
+* charging pMOS
+* each is gated by the opposite input, so it is fully on while its own input is the upper one and the rail
+* follows the input peaks; a diode-connected device charges only in weak inversion and leaves the rail
+* 0.2 to 0.35 V under VOUT
+* well on VAUX, the highest node of the cell once charged
+Xcharge_p VAUX INN INP VAUX sg13_hv_pmos w=8u l=0.5u ng=2
+Xcharge_n VAUX INP INN VAUX sg13_hv_pmos w=8u l=0.5u ng=2
 
 * reservoir
-* about 3.7 pF, so the charge the PASS nodes take at each edge moves the rail by a few millivolts
-Xhold VAUX VSUB cap_cmim w=50u l=50u
+* about 1 pF against the PASS nodes' edge charge, which the charging pMOS replace every half period
+* two halves, one drawn beside each pass gate
+Xhold_p VAUX VSUB cap_cmim w=18.4u l=18.4u
+Xhold_n VAUX VSUB cap_cmim w=18.4u l=18.4u
 .ends floe_auxrail

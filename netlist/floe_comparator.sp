@@ -27,9 +27,9 @@ Xinv_n OUT tap foot VSUB sg13_hv_nmos w=4u l=0.5u ng=1
 
 * enable
 * the footer opens the pull-down while EN is low, so the inverter draws no crowbar current at any IN
-* 720 um because the trip current reaches a few hundred uA at 2.4 V; its drop there moves the trip at IN
-* by about 0.8 mV at ff_hot, and the shift falls as 1/W
-Xfooter foot EN VSSA VSUB sg13_hv_nmos w=720u l=0.5u ng=36
+* the trip current reaches a few hundred uA at 2.4 V, and the footer's drop moves the trip at IN by about
+* 1.7 mV at ff_hot there (0.8 mV at 720 um), small against the 60 to 113 mV spread of the corners
+Xfooter foot EN VSSA VSUB sg13_hv_nmos w=360u l=0.5u ng=18
 * only holds OUT at VDD against leakage while EN is low; small, so OUT keeps its load
-Xhold OUT EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+Xhold OUT EN VDD VDD sg13_hv_pmos w=1.5u l=0.5u ng=1
 .ends floe_comparator

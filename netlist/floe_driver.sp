@@ -18,20 +18,20 @@ Xstage2_n second STATE VSSP VSSP sg13_hv_nmos w=24u l=0.5u ng=3
 Xnand_p pgate second VDD VDD sg13_hv_pmos w=76u l=0.5u ng=10
 * pull-down for the release, the timed edge; with the wide EN device below it the pair matches a 32 um stage-3 nMOS into both gates
 Xnand_n pgate second nand_mid VSSP sg13_hv_nmos w=18u l=0.5u ng=2
-* static, next to VSSP so that its node stays near the rail; wide so that the pair is nearly as strong as Xnand_n alone
-Xnand_en nand_mid EN VSSP VSSP sg13_hv_nmos w=160u l=0.5u ng=20
+* static, next to VSSP so that its node stays near the rail; at 4 x Xnand_n the pair is nearly Xnand_n alone
+Xnand_en nand_mid EN VSSP VSSP sg13_hv_nmos w=80u l=0.5u ng=8
 * holds the stage-4 pMOS off while EN is low
-Xnand_hold pgate EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+Xnand_hold pgate EN VDD VDD sg13_hv_pmos w=1.5u l=0.5u ng=1
 
 * stage 3, NOR of second and ENB into the stage-4 nMOS gate
 * pull-down for the release, turns the stage-4 nMOS off about as the stage-4 pMOS turns on
 Xnor_n ngate second VSSP VSSP sg13_hv_nmos w=14u l=0.5u ng=2
 * pull-up for the turn-on edge; with the wide ENB device above it the pair matches a 128 um stage-3 pMOS into both gates
 Xnor_p ngate second nor_mid VDD sg13_hv_pmos w=48u l=0.5u ng=6
-* static, next to VDD so that its node stays near the rail; wide so that the pair is nearly as strong as Xnor_p alone
-Xnor_en nor_mid ENB VDD VDD sg13_hv_pmos w=240u l=0.5u ng=30
+* static, next to VDD so that its node stays near the rail; at 2.5 x Xnor_p the pair is nearly Xnor_p alone
+Xnor_en nor_mid ENB VDD VDD sg13_hv_pmos w=120u l=0.5u ng=12
 * holds the stage-4 nMOS off while ENB is high
-Xnor_hold ngate ENB VSSP VSSP sg13_hv_nmos w=1u l=0.5u ng=1
+Xnor_hold ngate ENB VSSP VSSP sg13_hv_nmos w=1.5u l=0.5u ng=1
 
 * stage 4, drives the switch gate
 * the pMOS side is wide because turn-off is the timed edge; the 160 um nMOS speeds the turn-on into the 0.5 pF switch gate
