@@ -77,7 +77,7 @@ STAGE3_GATES = (
     ("Xnor_hold", "sg13_hv_nmos", 1.5, 1, "holds the stage-4 nMOS off while ENB is high"),
 )
 FOOTER_W_UM = 360.0
-FOOTER_NG = 18
+FOOTER_NG = 36
 MAIN_RESISTOR_W_UM = 4.0
 TAP_WIRE_FF = 10.0
 GATE_WIRE_FF = 50.0

@@ -16,6 +16,7 @@ M1, M2, M3, M4, M5, TM1 = range(6)
 
 # rhigh strips split from each divider leg
 MAIN_SPLIT = 2
+READY_SPLIT = 2
 STRIP_GAP = 1.2
 
 
@@ -314,7 +315,7 @@ def driver_block(cell, kit, devices, x, p_top, n_bottom, buses):
     for index, (p_device, n_device) in enumerate(pairs):
         last = index == len(pairs) - 1
         if last:
-            rising["pgate"], rising["ngate"] = snap(x + 0.2), snap(x + 1.4)
+            slot = {"pgate": snap(x + 0.2), "ngate": snap(x + 1.4)}
             x = snap(x + 3.0)
         p_h = p_device["w_um"] / p_device["ng"]
         p = Mos(cell, kit, placed(kit, p_device), x, p_top - p_h, gates=("top",), even_band="lower")
@@ -327,7 +328,7 @@ def driver_block(cell, kit, devices, x, p_top, n_bottom, buses):
         drop(cell, column, mid(p.band["odd"]), mid(n.band["odd"]))
 
         # input from the previous column, or from the slot's gate columns
-        sources = {"p": rising["pgate"], "n": rising["ngate"]} if last else {"p": previous, "n": previous}
+        sources = {"p": slot["pgate"], "n": slot["ngate"]} if last else {"p": previous, "n": previous}
         if previous is not None:
             for side, gate in (("p", p.gate["top"]), ("n", n.gate["bottom"])):
                 extend(cell, gate, sources[side] - 0.3)
@@ -340,14 +341,17 @@ def driver_block(cell, kit, devices, x, p_top, n_bottom, buses):
             n_drop = band_x(n.band["even"])
             via_array(cell, VIA[M2], n_drop - width / 2, n.band["even"][1], n_drop + width / 2, n.band["even"][3],
                       0.19, 0.29, 0.06)
-            rising["foot"] = n_drop
-            rising["compare"] = column
+            rect(cell, METAL[M3], n_drop - width / 2, n.band["even"][1], n_drop + width / 2, n.band["even"][3])
+            rising["comparator_foot"] = (n_drop, mid(n.band["even"]))
+            rising["compare"] = (column, mid(n.band["odd"]))
         else:
             n_drop = source_drop(cell, n.band["even"], buses["VSSP"], width)
         if index == 2:
-            rising["second"] = column
+            rising["driver_second"] = (column, mid(n.band["odd"]))
         if last:
-            rising["gate"] = column
+            rising["gate"] = (column, mid(n.band["odd"]))
+            rising["driver_pgate"] = (slot["pgate"], mid(p.gate["top"]))
+            rising["driver_ngate"] = (slot["ngate"], mid(n.gate["bottom"]))
         stages.append({"p": p, "n": n, "column": column, "drops": (p_drop, n_drop)})
         previous = column
         x = column + 1.5
@@ -519,7 +523,7 @@ def half_block(kit, devices):
 
     # VSSP: ptap and bus, the only substrate tie of the rows; VSSA bus above
     tap_strip(cell, rows_x0 - 0.5, rows_x1 - 0.3, vssp_tap_y, substrate=True,
-              stack_x=spread(rows_x0, rows_x1, n_drops))
+              stack_x=spread(rows_x0, rows_x1, n_drops + [x for x, _ in rising.values()]))
     rect(cell, METAL[M4], rows_x0 - 0.5, vssp_tap_y, centre, vssp_tap_y + 1.0)
     rect(cell, METAL[M4], 0.5, buses["VSSA"] - 0.4, centre, buses["VSSA"] + 0.4)
 
@@ -569,12 +573,21 @@ def half_block(kit, devices):
     land(cell, vssa_xs[0], vssa_track, M2)
     land(cell, vssa_xs[0], buses["VSSA"], M3, height=0.6)
 
+    print("placing the low-supply logic", flush=True)
+    divider_top = max(polygon.bounding_box()[1][1] for polygon in cell.polygons)
+    upper = lowsupply_block(cell, kit, rising, x_in, tracks["IN"][0], snap(buses["VSSA"] + 2.6),
+                            snap(divider_top + 2.5), centre)
+    bus_y = {"VDD": buses["VDD"], "VSSA": buses["VSSA"], "VSSP": buses["VSSP"]}
+    for net, xc in upper["risers"].items():
+        rect(cell, METAL[M5], xc - 0.3, bus_y[net] - 0.3, xc + 0.3, upper["top"])
+        land(cell, xc, bus_y[net], M4, width=0.3, height=0.19)
+
     ports = {"IN": (x_in - 0.5, in_box[1], x_in + 1.5, in_box[3], M4),
              "VOUT": (centre - 1.0, vout_box[1], centre, vout_box[3], M4),
              "VDD": (centre - 1.0, vdd_tap_y, centre, vdd_tap_y + 1.0, M4),
              "VSSP": (centre - 1.0, vssp_tap_y, centre, vssp_tap_y + 1.0, M4),
              "VSSA": (centre - 1.0, buses["VSSA"] - 0.4, centre, buses["VSSA"] + 0.4, M4)}
-    return cell, centre, ports
+    return cell, centre, ports, upper
 
 
 # rows of small devices, each terminal brought up on Metal3 to a Metal4 track of its net
@@ -648,8 +661,8 @@ def clear_of(x, width, keep_out, margin=1.0):
     while moved:
         moved = False
         for column in keep_out:
-            if x - margin < column < x + width + margin:
-                x, moved = snap(column + margin), True
+            if x - margin < column - 1e-6 and column < x + width + margin:
+                x, moved = snap(column + margin + 0.005), True
     return x
 
 
@@ -657,27 +670,34 @@ def device_row(cell, kit, devices, x0, y0, ends=None, keep_out=(), gap=1.6, pitc
     """Small MOS side by side from x0 with their gate bars on top, and a channel of Metal4 tracks above.
 
     Each pMOS group of one bulk net gets its own n-well with an ntap at its left, and each nMOS group a
-    ptap. ends maps a net to (x, level): its track runs to x, with a via down to a Metal3 column (M3), up to
-    a Metal5 riser (M5), or none (a track that meets another at x). Devices stay clear of every Metal3 column
+    ptap. ends maps a net to a list of (x, level): its track runs to each x, with a via down to a Metal3
+    column (M3), up to a Metal5 riser (M5), or none (a track that meets another at x). Devices stay clear of every Metal3 column
     in keep_out. Returns the channel's track of every net and the row's extent."""
     stubs = []
     ends = ends or {}
     x = x0
     previous_bulk = None
     row_top = y0
+    last_tap = x0
+    wells = []
     for device in devices:
         kind = "p" if "pmos" in device["model"] else "n"
         drain, gate, source, bulk = device["nodes"]
         width = device_width(kit, mos_cell(kit, device)) + 1.2
+        # a new tap where the group's last one would be out of latch-up reach (LU.a, LU.b: 20 um)
+        if (kind, bulk) == previous_bulk and x + width - last_tap > 14.0:
+            previous_bulk = None
+            x += 2.6 if kind == "p" else 0.0
         if (kind, bulk) != previous_bulk:
             # tap of the group's bulk at its left
             if previous_bulk is not None:
                 x += 1.2 if previous_bulk[0] == kind == "n" else 2.6
             x = clear_of(x, width + 2.8, keep_out, 1.6)
             tap_strip(cell, x, x + 1.0, y0, substrate=(kind == "n"), stack_x=[x + 0.5], top=M3)
+            last_tap = x
             stubs.append((x + 0.5, y0 + 0.9, bulk, False))
             if kind == "p":
-                device["well_from"] = x - 0.8
+                wells.append([x - 0.8, y0 - 0.8, x + 1.0, y0 + 1.8])
             group_start = x - 0.8
             x += 1.0 + 1.0
             previous_bulk = (kind, bulk)
@@ -691,10 +711,13 @@ def device_row(cell, kit, devices, x0, y0, ends=None, keep_out=(), gap=1.6, pitc
         extend(cell, mos.gate["top"], gate_x + 0.25)
         stubs.append((gate_x, mid(mos.gate["top"]), gate, True))
         if kind == "p":
-            rect(cell, NWELL, group_start, y0 - 0.8, mos.x1 + 1.45, mos.y1 + 1.4)
+            wells[-1][2] = mos.x1 + 1.45
+            wells[-1][3] = max(wells[-1][3], mos.y1 + 1.4)
         row_top = max(row_top, mos.y1 + 0.64)
         x = gate_x + gap
     x_end = x - gap + 0.6
+    for well in wells:
+        rect(cell, NWELL, *well)
 
     # channel tracks
     base = snap(row_top + 1.2)
@@ -702,9 +725,10 @@ def device_row(cell, kit, devices, x0, y0, ends=None, keep_out=(), gap=1.6, pitc
     for xc, _, net, _ in stubs:
         lo, hi = spans.get(net, (xc, xc))
         spans[net] = (min(lo, xc), max(hi, xc))
-    for net, (xc, _) in ends.items():
-        lo, hi = spans.get(net, (xc, xc))
-        spans[net] = (min(lo, xc), max(hi, xc))
+    for net, places in ends.items():
+        for xc, _ in places:
+            lo, hi = spans.get(net, (xc, xc))
+            spans[net] = (min(lo, xc), max(hi, xc))
     levels = track_levels(spans)
     tracks = {}
     for net, (lo, hi) in spans.items():
@@ -717,9 +741,10 @@ def device_row(cell, kit, devices, x0, y0, ends=None, keep_out=(), gap=1.6, pitc
         if on_metal2:
             land(cell, xc, y_from, M2, width=0.3, height=0.19)
         land(cell, xc, y, M3, width=0.3, height=0.19)
-    for net, (xc, level) in ends.items():
-        if level is not None:
-            land(cell, xc, tracks[net].y, min(level, M4), width=0.3, height=0.19)
+    for net, places in ends.items():
+        for xc, level in places:
+            if level is not None:
+                land(cell, xc, tracks[net].y, min(level, M4), width=0.3, height=0.19)
     top = base + pitch * (max(levels.values()) + 1)
     return tracks, (x0, y0, x_end, top)
 
@@ -727,28 +752,49 @@ def device_row(cell, kit, devices, x0, y0, ends=None, keep_out=(), gap=1.6, pitc
 def device_rows(cell, kit, rows, x0, y0, pins=None, joins=None, risers=None, pin_pitch=0.8, row_gap=1.6):
     """Rows of small devices stacked from y0, left to right from x0.
 
-    pins maps a net to (x, y): a Metal3 column from y up to the net's highest track. A net used in more
-    than one row and not pinned gets a column of its own at x0. joins maps a net to the x where its tracks
-    end against another block's, and risers a net to the x of a Metal5 riser. Returns the pins and the
-    block's extent."""
-    pins, joins, risers = dict(pins or {}), joins or {}, risers or {}
+    pins maps a net to a list of (x, y): Metal3 columns from y (above or below) through every track of the
+    net. A net used in more than one row and not pinned gets a column of its own at x0. joins maps a net to
+    the x where its tracks end against another block's, and risers a net to the x of a Metal5 riser.
+    Returns the pins, the track of every net in each row and the block's extent."""
+    pins = {net: list(places) for net, places in (pins or {}).items()}
+    joins, risers = joins or {}, risers or {}
     used = [{node for device in row for node in device["nodes"]} for row in rows]
     shared = [net for net in sorted(set().union(*used))
-              if sum(net in nets for nets in used) > 1 and net not in pins and net not in joins and net not in risers]
+              if sum(net in nets for nets in used) > 1 and net not in pins and net not in risers]
     for index, net in enumerate(shared):
-        pins[net] = (snap(x0 + pin_pitch * index), None)
+        pins[net] = [(snap(x0 + pin_pitch * index), None)]
     x_rows = snap(x0 + pin_pitch * len(shared) + 1.0) if shared else x0
-    keep_out = [x for x, _ in pins.values()]
+
+    # a column crosses the rows from its lowest to its highest, counting a start below or above the block
+    crossed = {}
+    for net, places in pins.items():
+        rows_of = [index for index, nets in enumerate(used) if net in nets]
+        if not rows_of:
+            raise SystemExit(f"pin {net} is used by no row")
+        low, high = min(rows_of), max(rows_of)
+        for _, y_from in places:
+            if y_from is not None:
+                low, high = (0, high) if y_from < y0 else (low, len(rows) - 1)
+        crossed[net] = (low, high)
 
     # rows, each with its channel
     y = y0
     reach = {}
     right = x_rows
-    for row, nets in zip(rows, used):
-        ends = {net: (pins[net][0], M3) for net in nets if net in pins}
-        ends.update({net: (joins[net], None) for net in nets if net in joins})
-        ends.update({net: (risers[net], M5) for net in nets if net in risers})
+    row_tracks = []
+    for number, (row, nets) in enumerate(zip(rows, used)):
+        keep_out = [x for net, places in pins.items() if crossed[net][0] <= number <= crossed[net][1]
+                    for x, _ in places]
+        ends = {}
+        for net in nets:
+            ends[net] = [(x, M3) for x, _ in pins.get(net, [])]
+            if net in risers:
+                ends[net].append((risers[net], M5))
+            if net in joins:
+                ends[net].append((joins[net], None))
         tracks, (_, _, x_end, top) = device_row(cell, kit, row, x_rows, y, ends=ends, keep_out=keep_out)
+        row_tracks.append(tracks)
+        print(f"row of {len(row)} devices: x {x_rows:.1f} to {x_end:.1f}, y {y:.1f} to {top:.1f}", flush=True)
         for net in nets & set(pins):
             low, high = reach.get(net, (tracks[net].y, tracks[net].y))
             reach[net] = (min(low, tracks[net].y), max(high, tracks[net].y))
@@ -756,14 +802,250 @@ def device_rows(cell, kit, rows, x0, y0, pins=None, joins=None, risers=None, pin
         y = snap(top + row_gap)
 
     # pin columns
-    for net, (xc, y_from) in pins.items():
+    for net, places in pins.items():
         if net not in reach:
             raise SystemExit(f"pin {net} is used by no row")
-        low, high = reach[net]
-        if y_from is not None:
-            low = min(low, y_from)
-        rect(cell, METAL[M3], xc - 0.15, low - 0.15, xc + 0.15, high + 0.15)
-    return pins, (x0, y0, right, y)
+        for xc, y_from in places:
+            low, high = reach[net]
+            if y_from is not None:
+                low, high = min(low, y_from), max(high, y_from)
+            rect(cell, METAL[M3], xc - 0.15, low - 0.15, xc + 0.15, high + 0.15)
+    return pins, row_tracks, (x0, y0, right, y)
+
+
+# low-supply logic of one half, above the driver rows
+
+HALF_NETS = {
+    "floe_enable": ["IN", "OPP", "NREADY", "VDD", "VSSA", "VSSP", "en", "enb"],
+    "floe_passgate": ["OPP", "gate", "en", "VAUX", "VDD", "VSSA", "VSSP"],
+    "floe_comparator": ["IN", "VDD", "VSSA", "VSSP", "state", "compare", "en"],
+    "floe_driver": ["compare", "VDD", "VSSP", "gate", "state", "en", "enb"],
+    "floe_auxrail": ["IN", "OPP", "VAUX", "VSSP"],
+}
+HALF_ROWS = (
+    (("floe_comparator", "Xfooter", 0), ("floe_comparator", "Xfooter", 1), ("floe_driver", "Xnand_en")),
+    (("floe_driver", "Xnand_n"), ("floe_driver", "Xnor_n"), ("floe_driver", "Xnor_hold"),
+     ("floe_passgate", "Xpass_n"), ("floe_enable", "Xsample_n"), ("floe_enable", "Xen_n"),
+     ("floe_enable", "Xkeep_n"), ("floe_enable", "Xenb_n"), ("floe_passgate", "Xinvert_n")),
+    (("floe_driver", "Xnand_p"), ("floe_driver", "Xnor_p"), ("floe_driver", "Xnor_en"),
+     ("floe_driver", "Xnand_hold"), ("floe_comparator", "Xhold")),
+    (("floe_enable", "Xsample_p"), ("floe_enable", "Xen_p"), ("floe_enable", "Xkeep_p"), ("floe_enable", "Xenb_p"),
+     ("floe_passgate", "Xinvert_p"), ("floe_auxrail", "Xcharge_p"),
+     ("floe_passgate", "Xpass_p"), ("floe_passgate", "Xwell_from_opp"), ("floe_passgate", "Xwell_from_vdd")),
+)
+# capacitors of one half: instance, top plate net, bottom plate net
+HALF_MIMS = (("floe_passgate", "Xhold"), ("floe_auxrail", "Xhold_p"))
+
+
+def half_devices():
+    """The half's devices by (block, instance); the footer also in two halves, each within latch-up reach
+    of a tap, which LVS merges back as parallel devices."""
+    devices = {}
+    for block, nets in HALF_NETS.items():
+        for device in subckt_devices(block, nets):
+            devices[(block, device["instance"])] = device
+    footer = devices[("floe_comparator", "Xfooter")]
+    for part in (0, 1):
+        devices[("floe_comparator", "Xfooter", part)] = dict(footer, w=footer["w"] / 2, ng=footer["ng"] // 2)
+    return devices
+
+
+def request_half_cells(kit):
+    devices = half_devices()
+    for row in HALF_ROWS:
+        for key in row:
+            mos_cell(kit, devices[key])
+    for key in HALF_MIMS:
+        kit.cmim(devices[key]["w"], devices[key]["l"])
+    for device in subckt_devices("floe_ready"):
+        if device["model"].startswith("sg13_hv"):
+            mos_cell(kit, device)
+        elif device["model"] == "cap_cmim":
+            kit.cmim(device["w"], device["l"])
+        else:
+            kit.rhigh(device["w"], snap(device["l"] / READY_SPLIT))
+
+
+def mim_place(cell, kit, device, x, y):
+    cell.add(gdstk.Reference(kit.cell(kit.cmim(device["w"], device["l"])), (x, y)))
+    return (x, y, x + device["w"], y + device["l"])
+
+
+def mim_top(cell, box, x_column, y):
+    """TopMetal1 from a MIM top plate to a Metal3 column beside it, through a Metal5 pad."""
+    vias(cell, x_column - 0.4, y - 0.4, x_column + 0.4, y + 0.4, M3, M5)
+    vias(cell, x_column - 0.82, y - 0.82, x_column + 0.82, y + 0.82, M5, TM1)
+    inner = box[0] + 1.5 if x_column < box[0] else box[2] - 1.5
+    rect(cell, METAL[TM1], x_column, y - 0.82, inner, y + 0.82)
+
+
+def mim_bottom(cell, box, x_column, y):
+    """A Metal5 tab from a MIM bottom plate down to a Metal3 column below it."""
+    rect(cell, METAL[M5], x_column - 0.4, y - 0.4, x_column + 0.4, box[1])
+    vias(cell, x_column - 0.4, y - 0.4, x_column + 0.4, y + 0.4, M3, M5)
+
+
+def lowsupply_block(cell, kit, rising, x_in, y_in, y_low, divider_top, centre):
+    """The half's stage 3, enables, handover latch and pass gate in rows above the divider, and its two
+    capacitors beside the divider, below the rows.
+
+    Every net that comes up from below (the driver's nodes, IN, the capacitors) turns on Metal4 below the
+    rows into a bundle of columns at their right end, so the rows are not broken up by them. Returns the
+    risers' x and the y that the crossover of the inputs and the detector's NREADY reach."""
+    devices = half_devices()
+    rows = [[devices[key] for key in row] for row in HALF_ROWS]
+    passes, reservoir = (devices[key] for key in HALF_MIMS)
+    risers = {"VDD": snap(centre - 3.6), "VSSA": snap(centre - 4.8), "VSSP": snap(centre - 6.0)}
+
+    # reservoir on the VSSP riser, pass-gate hold capacitor above it and further out
+    reservoir_box = mim_place(cell, kit, reservoir, snap(risers["VSSP"] + 0.3 - 0.6 - reservoir["w"]), y_low)
+    pass_box = mim_place(cell, kit, passes, snap(reservoir_box[0] - 15.0), snap(reservoir_box[3] + 4.2))
+    if pass_box[0] < 39.0:
+        raise SystemExit(f"the pass-gate capacitor reaches x = {pass_box[0]:.2f}, into the divider")
+    rect(cell, METAL[M5], reservoir_box[2], y_low - 0.6, risers["VSSP"] + 0.3, reservoir_box[3] + 0.6)
+
+    # VAUX: a tab of the pass capacitor's bottom plate meets the reservoir's top plate between them
+    tab_y = snap(reservoir_box[3] + 1.8)
+    x_vaux, x_top = snap(reservoir_box[0] + 3.0), snap(reservoir_box[0] + 6.0)
+    rect(cell, METAL[M5], x_vaux - 0.4, tab_y - 0.82, x_top + 0.82, pass_box[1])
+    vias(cell, x_vaux - 0.4, tab_y - 0.4, x_vaux + 0.4, tab_y + 0.4, M3, M5)
+    vias(cell, x_top - 0.82, tab_y - 0.82, x_top + 0.82, tab_y + 0.82, M5, TM1)
+    rect(cell, METAL[TM1], x_top - 0.82, reservoir_box[3] - 3.0, x_top + 0.82, tab_y + 0.82)
+    x_pass = snap(pass_box[0] - 1.8)
+    y_pass = snap((pass_box[1] + pass_box[3]) / 2)
+    mim_top(cell, pass_box, x_pass, y_pass)
+
+    # turns into the bundle
+    sources = dict(rising)
+    sources.update({"IN": (x_in, y_in), "passgate_PASS": (x_pass, y_pass), "VAUX": (x_vaux, tab_y)})
+    jog_y0 = snap(pass_box[3] + 1.2)
+    bundle_x0 = snap(risers["VSSP"] - 1.4 - 0.8 * len(sources))
+    pins = {}
+    for index, (net, (xc, y_from)) in enumerate(sorted(sources.items(), key=lambda item: item[1][0])):
+        jog_y = snap(jog_y0 + 0.8 * index)
+        bundle_x = snap(bundle_x0 + 0.8 * index)
+        rect(cell, METAL[M3], xc - 0.15, min(y_from, jog_y) - 0.15, xc + 0.15, jog_y + 0.15)
+        land(cell, xc, jog_y, M3, width=0.3, height=0.19)
+        rect(cell, METAL[M4], min(xc, bundle_x) - 0.15, jog_y - 0.15, max(xc, bundle_x) + 0.15, jog_y + 0.15)
+        land(cell, bundle_x, jog_y, M3, width=0.3, height=0.19)
+        pins[net] = [(bundle_x, jog_y)]
+    y_rows = snap(max(divider_top + 2.0, jog_y0 + 0.8 * len(sources) + 1.2))
+
+    # rows, with the inputs' crossover and NREADY on columns at the centre line
+    top_reach = 400.0
+    pins["IN"].append((snap(centre - 1.2), top_reach))
+    pins["OPP"] = [(snap(centre - 2.4), top_reach)]
+    pins["NREADY"] = [(centre, top_reach)]
+    placed_pins, row_tracks, (_, _, right, top) = device_rows(cell, kit, rows, 2.0, y_rows, pins=pins,
+                                                              joins={"VAUX": centre}, risers=risers)
+    if right > bundle_x0 - 1.0:
+        raise SystemExit(f"low-supply rows reach x = {right:.2f}, into the bundle at {bundle_x0:.2f}")
+    cross = snap(top + 1.0)
+    cut_columns(cell, placed_pins, top_reach, {"IN": cross, "OPP": cross, "NREADY": snap(cross + 3.0)})
+    return {"risers": risers, "top": top, "cross": cross, "nready": snap(cross + 3.0)}
+
+
+def cut_columns(cell, pins, reach, ends):
+    """Pin columns drawn up to the placeholder reach end at their own height instead."""
+    for polygon in list(cell.polygons):
+        if (polygon.layer, polygon.datatype) != METAL[M3]:
+            continue
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if abs(y1 - (reach + 0.15)) > 1e-6:
+            continue
+        for net, places in pins.items():
+            for x, y_from in places:
+                if y_from == reach and abs((x0 + x1) / 2 - x) < 1e-6:
+                    cell.remove(polygon)
+                    rect(cell, METAL[M3], x0, y0, x1, ends[net] + 0.15)
+
+
+# supply detector, in the top cell above the P half's rows
+
+READY_NETS = ["VDD", "VSSA", "VSSP", "ready_out", "NREADY"]
+READY_ROWS = (("Xn1", "Xshort", "Xready_n", "Xnready_n"), ("Xp1", "Xp2", "Xready_p", "Xnready_p"))
+
+
+def resistor_bank(cell, kit, legs, x0, y0):
+    """rhigh legs in series, each split into strips joined on Metal1 in turn at the bottom and the top.
+
+    Returns each leg's start and end as (x, y) at a top head, with Metal1 to Metal3 stacked there."""
+    pitch = legs[0]["w"] + STRIP_GAP
+    heads = []
+    strips = []
+    for leg in legs:
+        segment = snap(leg["l"] / READY_SPLIT)
+        name = kit.rhigh(leg["w"], segment)
+        for _ in range(READY_SPLIT):
+            x = snap(x0 + pitch * len(strips))
+            cell.add(gdstk.Reference(kit.cell(name), (x, y0)))
+            strips.append((x, segment))
+    bottom = y0 - 0.28
+    top = y0 + strips[0][1] + 0.28
+    for index in range(len(strips) - 1):
+        y = bottom if index % 2 == 0 else top
+        rect(cell, METAL[M1], strips[index][0] + 0.02, y - 0.13, strips[index + 1][0] + 0.48, y + 0.13)
+    ends = {}
+    for number, leg in enumerate(legs):
+        first, last = strips[number * READY_SPLIT][0], strips[number * READY_SPLIT + READY_SPLIT - 1][0]
+        ends[leg["nodes"][0]] = (first + 0.25, top)
+        ends[leg["nodes"][1]] = (last + 0.25, top)
+    return ends, (x0, y0, strips[-1][0] + legs[0]["w"], top + 0.15)
+
+
+def detector_block(cell, kit, centre, y0, risers, nready_from):
+    devices = {device["instance"]: device for device in subckt_devices("floe_ready", READY_NETS)}
+    legs = [devices[f"Xleg{index}"] for index in range(1, 9)]
+    bank_x = snap(centre + 1.5)
+    ends, bank = resistor_bank(cell, kit, legs, bank_x, snap(y0 + 1.0))
+    terminals = {net: ends[net] for net in ("ready_sense", "ready_tap", "VSSA")}
+    for xc, y in terminals.values():
+        vias(cell, xc - 0.4, y - 0.4, xc + 0.4, y + 0.4, M1, M3)
+
+    # capacitors over the strips, each plate to a column that drops to its net's track
+    filter_cap, kick = devices["Xfilter"], devices["Xkick"]
+    filter_box = mim_place(cell, kit, filter_cap, snap(bank_x + 0.5), snap(bank[1] + 4.0))
+    kick_box = mim_place(cell, kit, kick, snap(filter_box[2] + 2.0), snap(bank[1] + 4.0))
+    y_stack = snap(bank[3] + 2.0)
+    x_sense, _ = terminals["ready_sense"]
+    x_vssa, _ = terminals["VSSA"]
+    rect(cell, METAL[TM1], x_sense - 0.82, filter_box[1] + 2.0, x_sense + 0.82, y_stack + 0.82)
+    rect(cell, METAL[TM1], x_sense - 0.82, filter_box[1] + 2.0, filter_box[0] + 2.0, filter_box[1] + 3.64)
+    vias(cell, x_sense - 0.82, y_stack - 0.82, x_sense + 0.82, y_stack + 0.82, M5, TM1)
+    vias(cell, x_sense - 0.4, y_stack - 0.4, x_sense + 0.4, y_stack + 0.4, M3, M5)
+    rect(cell, METAL[M5], filter_box[2], filter_box[3] - 2.0, x_vssa + 0.4, filter_box[3] + 0.6)
+    rect(cell, METAL[M5], x_vssa - 0.4, filter_box[3] - 2.0, x_vssa + 0.4, y_stack + 0.4)
+    vias(cell, x_vssa - 0.4, y_stack - 0.4, x_vssa + 0.4, y_stack + 0.4, M3, M5)
+    x_decide = snap(kick_box[0] + 1.0)
+    x_nready = snap(kick_box[2] + 1.8)
+    mim_bottom(cell, kick_box, x_decide, snap(kick_box[1] - 1.6))
+    mim_top(cell, kick_box, x_nready, snap((kick_box[1] + kick_box[3]) / 2))
+    rect(cell, METAL[M3], x_sense - 0.15, terminals["ready_sense"][1], x_sense + 0.15, y_stack)
+    rect(cell, METAL[M3], x_vssa - 0.15, terminals["VSSA"][1], x_vssa + 0.15, y_stack)
+
+    # transistor rows left of the risers, their tracks out to the strips and the capacitors
+    rows = [[devices[name] for name in row] for row in READY_ROWS]
+    pins = {"ready_sense": [(x_sense, terminals["ready_sense"][1])],
+            "ready_tap": [terminals["ready_tap"]],
+            "VSSA": [(x_vssa, terminals["VSSA"][1])],
+            "ready_decide": [(x_decide, snap(kick_box[1] - 1.6))],
+            "NREADY": [(x_nready, snap((kick_box[1] + kick_box[3]) / 2)), nready_from]}
+    rows_x = snap(centre - 40.0)
+    _, _, (_, _, right, top) = device_rows(cell, kit, rows, rows_x, y0, pins=pins, risers=risers)
+    if right > risers["VSSP"] - 1.0:
+        raise SystemExit(f"detector rows reach x = {right:.2f}, into the risers")
+    return top
+
+
+def crossover(cell, centre, y):
+    """Each half's IN column to the other half's OPP column, the two links on Metal4 at two heights."""
+    for sign in (-1, 1):
+        x_in, x_opp = centre + sign * 1.2, centre - sign * 2.4
+        y_link = snap(y + (1.0 if sign < 0 else 2.0))
+        for xc in (x_in, x_opp):
+            rect(cell, METAL[M3], xc - 0.15, y - 0.15, xc + 0.15, y_link + 0.15)
+            land(cell, xc, y_link, M3, width=0.3, height=0.19)
+        rect(cell, METAL[M4], min(x_in, x_opp) - 0.15, y_link - 0.15, max(x_in, x_opp) + 0.15, y_link + 0.15)
 
 
 def label(cell, name, box):
@@ -777,14 +1059,23 @@ def main():
     devices = sizes()
     kit = Kit()
     request_cells(kit, devices)
+    request_half_cells(kit)
     print(f"drawing {len(kit.requests)} kit cells with the SG13_dev PCells", flush=True)
     kit.build()
-    half, centre, ports = half_block(kit, devices)
+    half, centre, ports, upper = half_block(kit, devices)
 
     # two halves mirrored about the centre line
     top = gdstk.Cell("floe_core")
     top.add(gdstk.Reference(half, (0, 0)))
     top.add(gdstk.Reference(half, (2 * centre, 0), rotation=math.pi, x_reflection=True))
+
+    # inputs crossed over, risers and NREADY up to the detector above the P half's rows
+    crossover(top, centre, upper["cross"])
+    print("placing the supply detector", flush=True)
+    y_detector = snap(upper["nready"] + 2.0)
+    rows_top = detector_block(top, kit, centre, y_detector, upper["risers"], (centre, upper["nready"]))
+    for xc in upper["risers"].values():
+        rect(top, METAL[M5], xc - 0.3, upper["top"] - 1.0, xc + 0.3, rows_top)
 
     # ports, on metal in the top cell
     label(top, "INP", ports["IN"])

@@ -29,7 +29,7 @@ Xinv_n OUT tap foot VSUB sg13_hv_nmos w=4u l=0.5u ng=1
 * the footer opens the pull-down while EN is low, so the inverter draws no crowbar current at any IN
 * the trip current reaches a few hundred uA at 2.4 V, and the footer's drop moves the trip at IN by about
 * 1.7 mV at ff_hot there (0.8 mV at 720 um), small against the 60 to 113 mV spread of the corners
-Xfooter foot EN VSSA VSUB sg13_hv_nmos w=360u l=0.5u ng=18
+Xfooter foot EN VSSA VSUB sg13_hv_nmos w=360u l=0.5u ng=36
 * only holds OUT at VDD against leakage while EN is low; small, so OUT keeps its load
 Xhold OUT EN VDD VDD sg13_hv_pmos w=1.5u l=0.5u ng=1
 .ends floe_comparator

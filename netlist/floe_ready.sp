@@ -29,9 +29,9 @@ Xleg8 tap VSSA VSUB rhigh w=0.5u l=84.6u
 Xshort tap NREADY VSSA VSUB sg13_hv_nmos w=2u l=0.6u ng=1
 
 * sense filter
-* 5.4 pF against the diode's 1/gm at the trip gives about 1 us, so the 13.56 MHz ripple is averaged
-* the plate to VSSA holds the sense node low through a fast start, which keeps READY low
-Xfilter sense VSSA cap_cmim w=60u l=60u
+* 0.86 pF against the diode's 1/gm at the trip gives about 170 ns, so the 13.56 MHz ripple reaches the
+* sense node at about a tenth; the plate to VSSA holds the sense node low through a fast start
+Xfilter sense VSSA cap_cmim w=24u l=24u
 
 * kick capacitor
 * couples the NREADY edge back into the decide node, so the two inverters regenerate
