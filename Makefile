@@ -10,7 +10,7 @@ AT = $(if $(VDD),--at vdd=$(VDD),)
 JOBS ?= 2
 EMF_OPTIONS ?=
 
-.PHONY: all check test layout extract layout-picture signoff tables sizes rectify startup trip ready trip-corners release crossings plots sweep emf-sweep clean
+.PHONY: all check test layout extract layout-picture signoff tables sizes rectify startup trip ready enable passive-mode trip-corners release crossings plots sweep emf-sweep clean
 
 all: check
 
@@ -59,6 +59,12 @@ trip:
 
 ready:
 	$(PYTHON) benches/run_corner.py benches/ready.sp $(CORNER)
+
+enable:
+	$(PYTHON) benches/run_corner.py benches/enable.sp $(CORNER)
+
+passive-mode:
+	$(PYTHON) benches/run_corner.py benches/passive_mode.sp $(CORNER)
 
 release:
 	$(PYTHON) benches/run_corner.py benches/release.sp $(CORNER)

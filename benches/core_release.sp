@@ -15,6 +15,7 @@ floe-bridge core release testbench
 .param start=5n
 .csparam half={supply/2}
 .csparam crossing={start+supply/slew}
+.csparam ramp_begin={start+supply/slew+conduction-plateau*(rsource+rswitch)/(ramp*(rsource+rswitch))}
 .options method=gear reltol=1e-4
 
 * input as the coil drives it in the rectify run
@@ -47,7 +48,9 @@ save v(INP) v(xcore.gate_p) i(Vsense_out)
 tran 10p 100n
 
 * time the release from the switch current's zero
-meas tran current_zero when i(Vsense_out)=0 fall=1 td=$&crossing
+* The zero is looked for from the ramp's start, because the gate's edge at turn-on can carry the current
+* through zero for a moment just after the crossing.
+meas tran current_zero when i(Vsense_out)=0 fall=1 td=$&ramp_begin
 meas tran gate_high when v(xcore.gate_p)=$&half rise=1 td=$&crossing
 let release_ns = (gate_high - current_zero)*1e9
 meas tran mean_current avg i(Vsense_out) from=$&crossing to=$&current_zero

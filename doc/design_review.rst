@@ -13,7 +13,10 @@ built. The drawn core, the model and the datasheet were then read at fixed coil 
 devices wired as a passive pair (K1 to K9). The low-supply mode that answers K3
 (``doc/low_supply_mode.rst``) was reviewed by one reviewer with only the specification, the plan and
 the change, from hand calculation and eleven ngspice runs of the detector and of single devices
-(L1 to L6), and changed as it asked. It is not built yet. Each finding is listed
+(L1 to L6), and changed as it asked. The landing that followed was read against its own figures
+(M1 to M9), and the mode's handover, changed after that reading, was reviewed again by one reviewer with
+only the specification, the plan and the change, from hand calculation and four ngspice sketches of kit
+devices (N1 to N5). The mode is now built and drawn. Each finding is listed
 with its failing case, severity, the fix, and the run or test that covers it. Where the cover is
 still open, the row says so and the item stands in ``signoff/pending``.
 
@@ -367,3 +370,96 @@ still open, the row says so and the item stands in ``signoff/pending``.
      - low
      - None within this mode. The row stays pending there with this analysis.
      - cold_start_state at ss_cold.
+   * - M1
+     - The low-supply mode was simulated on a side branch and only its page reached main.
+     - high
+     - Each block was rebuilt from the page and landed as its own leaf file with its bench
+       (``floe_ready``, ``floe_auxrail``, ``floe_enable``, ``floe_passgate``, the enables of
+       ``floe_comparator`` and ``floe_driver``), then wired into the core and drawn.
+     - ``benches/ready.sp``, ``benches/enable.sp``, ``benches/passive_mode.sp``,
+       ``benches/passgate_leakage.sp``, ``benches/driver_disable.sp``; LVS of ``floe_core``.
+   * - M2
+     - On the schematic core, ss_cold, 2.0 V peak, the search lands in the low state (VOUT/Vpeak 0.588).
+     - high
+     - The low-supply mode.
+     - rectify at ss_cold in sign-off, on the extracted core.
+   * - M3
+     - The speed-up capacitor's edge residue, which moves by a factor of 2 to 3 with the passives, sets
+       most of the release spread.
+     - high
+     - Open. A residue cancel through a second capacitor switched from STATE, which tracks tau, brought
+       ss_cold to 3.23 ns on the schematic but cost 24.5 uA of bias and broke ff_hot
+       (``doc/release_attempts.rst``).
+     - release_early and release_late, pending (edge_residue).
+   * - M4
+     - A lockout gives one release at ff_hot, 2.6 V peak, but about 4 ns early.
+     - medium
+     - A lockout of two series pMOS re-armed by a low input was tried on the schematic: one release at
+       ff_hot, 2.6 V peak, 4.4 ns before the zero and 6 points of PCE lost. Not kept.
+     - single_pulse at 2.6 V peak, pending.
+   * - M5
+     - ``make rectify`` on a fresh clone stopped for the missing extracted core, then ran three amplitudes
+       and failed on one.
+     - medium
+     - The target builds the extracted core first and runs the corner at 2.0 V peak, or at ``VDD``.
+     - The README's two commands on a fresh clone.
+   * - M6
+     - The side branch gave 0.982 of the passive pair's output at tt, EMF 1.6 V.
+     - high
+     - VAUX is charged through pMOS gated by the opposite input, so the pass nMOS gate sits at the input
+       peak, and that nMOS is 80 um. The mode gives 1.004 of the passive pair at ss_cold, EMF 1.6 V, in
+       the passive-mode bench.
+     - passive_ratio at every corner.
+   * - M7
+     - The side branch's rising levels (1.386 V at tt) held 1.6 V peak in the passive state.
+     - high
+     - The detector's levels were moved down and its hysteresis narrowed: rising 1.325 V at tt, 1.471 V at
+       ss_cold, 1.348 V at ss_hot, 1.156 V at ff_hot. The meeting point at ss_hot was measured at about
+       1.34 V (EMF 1.89 V, extracted core without the mode).
+     - ``benches/ready.sp``; cold_start_state.
+   * - M8
+     - READY rising in mid-conduction lets stage 4 pull up a conducting gate.
+     - medium
+     - Each half latches NREADY only while its own input is low (``floe_enable``), when its switch is off
+       in both modes.
+     - ``benches/enable.sp`` (EN moves 3.8 to 5.3 ns after IN falls, never while IN is high);
+       mode_changes.
+   * - M9
+     - Two bias budgets for the same 4.9 uA.
+     - low
+     - One bias table, in the README.
+     - bias_current.
+   * - N1
+     - The detector's level follows the absolute value of rhigh, so no one sizing meets the tt, ss_cold
+       and ss_hot windows together; the gap is 1 to 20 mV.
+     - high
+     - The ss_hot meeting point was measured (about 1.34 V), which opens its window to 1.34 to 1.355 V.
+       The built detector's rising level there is 1.348 V. The crossings with the passives at the opposite
+       corner are not run for the detector.
+     - ``benches/ready.sp`` at the four corners; cold_start_state and passive_ratio at ss_hot.
+   * - N2
+     - Diode-connected pMOS leave VAUX 0.2 to 0.35 V under VOUT, so the pass nMOS has little drive.
+     - high
+     - VAUX is charged through cross-gated pMOS (gate on the opposite input); VAUX sits at 1.20 to 1.21 V
+       at VOUT 1.14 V, EMF 1.6 V.
+     - ``benches/passive_mode.sp``.
+   * - N3
+     - The detector has no low-pass, so the ripple reaches its sense node almost whole.
+     - medium
+     - A 0.86 pF cap_cmim on the sense node gives about 170 ns, and the NREADY kick makes each edge
+       regenerative. The hysteresis (about 19 mV on a slow ramp) is below the 24 mV of ripple at the
+       output, but the filtered ripple at the sense node is about a tenth of it.
+     - ``benches/ready.sp`` ripple test: no toggle with 24 mV peak to peak at 10 mV from either level.
+   * - N4
+     - A footer shift of under a millivolt at the tap can still take a quarter of the release window.
+     - low
+     - The footer is 360 um. ``make trip`` on this revision moves the release trip at IN by 1.67 mV at
+       ff_hot, 2.4 V, by 0.45 mV at tt, 1.8 V, and by 0.01 mV at ss_cold, 1.35 V, against the comparator
+       without it (0.83 and 0.22 mV for 720 um). The 0.2 mV at the tap is not met at ff_hot, 2.4 V.
+     - ``make trip-corners``; release rows.
+   * - N5
+     - Between Vf and the meeting point the active output is 0.7 to 0.8 % under the passive one.
+     - low
+     - Vf lies at or above the meeting point at tt (1.306 V) and ss_cold (1.453 V), and 19 mV below it
+       at ss_hot, where only a precharged run falling from above can stop.
+     - passive_ratio and mode_changes at every corner.

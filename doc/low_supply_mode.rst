@@ -3,10 +3,11 @@ Low-supply mode
 
 Below a supply-ready level each switch gate is handed to the opposite input, so that the rectifier
 works as the passive cross-coupled pMOS pair on the same devices. Above the level the comparator and
-driver take over. This page describes the mode as it is built. Its first form was reviewed as L1 to
-L6 and the page was then read against the first schematic figures (M6 to M9), both in
+driver take over. This page describes the mode as it is built and drawn. Its first form was reviewed as
+L1 to L6 and the page was then read against the first schematic figures (M6 to M9), both in
 ``doc/design_review.rst``. The handover timing in each half was changed after that reading and was
-reviewed again before it was built (N rows).
+reviewed again before it was built (N1 to N5), and the auxiliary rail and the detector's levels were
+changed as that review asked.
 
 Why
 ---
@@ -38,17 +39,18 @@ Blocks
      - ``netlist/floe_auxrail.sp``
      - one in the core
      - INP INN VAUX VSUB
-     - two diode-connected pMOS from the inputs onto a cap_cmim
+     - two pMOS from the inputs onto two cap_cmim, each gated by the opposite input
    * - floe_enable
      - ``netlist/floe_enable.sp``
      - one per half
-     - IN OPP READY VDD VSSA VSUB EN ENB
-     - READY latched while the half's own input is low
+     - IN OPP NREADY VDD VSSA VSUB EN ENB
+     - NREADY latched while the half's own input is low
    * - floe_passgate
      - ``netlist/floe_passgate.sp``
      - one per half
-     - OPP GATE EN VAUX VSSA VSUB NW
-     - transmission gate from the opposite input to the switch gate, its nMOS gate made from EN on VAUX
+     - OPP GATE EN VAUX VDD VSSA VSUB
+     - transmission gate from the opposite input to the switch gate, its nMOS gate made from EN on VAUX,
+       its pMOS well biased to the higher of OPP and VDD
    * - floe_comparator
      - ``netlist/floe_comparator.sp``
      - one per half
@@ -73,8 +75,10 @@ devices. Two inverters square N1's drain into READY and NREADY. An nMOS gated by
 Rsense while the supply is not ready. The shorter leg carries more current at the same VDD, so it needs a
 higher VDD to trip, and once READY rises the short opens and the level falls: positive feedback.
 
-The leg and node A form a low-pass of about a microsecond, so the detector sees the mean output rather
-than its 24 mV of ripple at 13.56 MHz. The hysteresis is still made wider than the ripple.
+A 0.86 pF cap_cmim on node A forms a low-pass of about 170 ns with P1, so the 24 mV of output ripple
+reaches node A at about a tenth. The hysteresis, about 19 mV on a slow ramp, is therefore narrower than
+the ripple at the output but far wider than the ripple that the detector sees. A 4 um cap_cmim from
+NREADY back to N1's drain makes each edge regenerative.
 
 Where the levels sit
 ~~~~~~~~~~~~~~~~~~~~
@@ -115,9 +119,37 @@ So the targets are:
      - 1.15 to 1.34 V
      - Vr less 25 to 35 mV
 
-The side branch's detector gave 1.386 V rising at tt, so a cold start at 1.6 V peak ended passive
-there (M7). Its levels are moved down by about 50 mV at tt and 35 mV at ss 0 C, and its hysteresis is
-narrowed from 54 to about 30 mV. At ss 0 C, 1.6 V peak, the meeting point (1.45 V) lies above the
+The built detector gives these levels on a 1 ms ramp (``make ready CORNER=...``, schematic, this
+revision), with no toggle under 24 mV of ripple 10 mV from either level and one READY edge in a cold
+start:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vr
+     - Vf
+     - Bias at VDD 1.86 V
+   * - tt
+     - 1.325 V
+     - 1.306 V
+     - 1.03 uA
+   * - ss_cold
+     - 1.471 V
+     - 1.453 V
+     - 0.73 uA
+   * - ss_hot
+     - 1.348 V
+     - 1.326 V
+     - 0.91 uA
+   * - ff_hot
+     - 1.156 V
+     - 1.134 V
+     - 1.60 uA
+
+The ss_cold bias is from the same bench with the first cut's 5.4 pF filter, which does not change it.
+The meeting point at ss_hot was measured at about 1.34 V, so its rising level of 1.348 V lies between
+the meeting point and the passive output at 1.6 V peak (about 1.355 V), with little margin either way. At ss 0 C, 1.6 V peak, the meeting point (1.45 V) lies above the
 passive output (1.355 V), so the circuit stays passive there at about 0.846 of Vpeak, under the 0.85 of
 the cold-start state row. That row stays pending there with this analysis.
 
@@ -127,21 +159,22 @@ The mode of each half changes only while that half's own input is low, when its 
 modes (gate on the opposite input, which is high, or gate at VDD). So no conduction is ever handed over
 and no device fights another.
 
-* floe_enable: a transmission gate from READY to a latch node L, its nMOS gated by the opposite input
+* floe_enable: a transmission gate from NREADY to a latch node L, its nMOS gated by the opposite input
   and its pMOS by the half's own input, so it is transparent only while the own input is low and the
-  opposite input high. A weak keeper holds L for the rest of the period. EN is L, and ENB its inverse.
-  At 0 V of output every node is low, so EN is low and the half starts passive.
+  opposite input high. A long-channel keeper holds L for the rest of the period. EN is the inverse of
+  L, and ENB the inverse of EN. NREADY is sampled rather than READY because its edges are the fast ones.
+  The half starts passive, because NREADY is high as soon as the supply is above a threshold.
 * floe_passgate: an nMOS and a pMOS from the opposite input to the switch gate. The pMOS is gated by
-  EN, so it conducts from the first cycle, with its n-well on the opposite switch's well (the higher of
-  that input and VOUT). The nMOS is gated by PASS, the inverse of EN made by an inverter supplied from
+  EN, so it conducts from the first cycle, and its n-well is held at the higher of the opposite input
+  and VDD by its own small cross-gated pair, which saves a wire to the opposite switch's well. The nMOS is gated by PASS, the inverse of EN made by an inverter supplied from
   VAUX, so that it passes the low level even while VOUT is below Vtn (L1).
 * floe_auxrail: VAUX is rectified from both inputs, not the switch wells, because at low amplitude the
-  body-bias pair is off and a well floats (M6). It supplies only the PASS inverters, so it carries no
-  DC current.
-* Comparator: with EN low the footer opens the inverter's pull-down and the pull-up holds OUT at VDD,
-  so the inverter draws no crowbar current. STATE then reads off. The footer is wide, so that it moves
-  the trip at the tap by well under a millivolt against the corners' spread of 25 mV there (L3); the
-  shift is measured by ``make trip-corners``.
+  body-bias pair is off and a well floats (M6). Each pMOS is gated by the opposite input, so VAUX
+  follows the input peaks (1.20 V at VOUT 1.14 V, EMF 1.6 V, tt). Diode-connected pMOS left it 0.2 to
+  0.35 V under VOUT (N2). It supplies only the PASS inverters, so it carries no DC current.
+* Comparator: with EN low a 360 um footer opens the inverter's pull-down and a small pull-up holds OUT
+  at VDD, so the inverter draws no crowbar current. STATE then reads off. The footer moves the release
+  trip at IN by 0.45 mV at tt, 1.8 V, and 1.67 mV at ff_hot, 2.4 V (``make trip``, L3, N4).
 * Driver: with EN low the stage-3 NAND holds the stage-4 pMOS off and the NOR holds the stage-4 nMOS
   off, so the switch gate is left to the pass gate. Stage 4 itself is unchanged.
 
@@ -149,9 +182,12 @@ A READY edge that arrives while a half conducts waits for the end of that conduc
 half changes half a period earlier or later. Each handover therefore replaces the delayed enables of
 L4, whose 5 to 10 ns was shorter than a release at 1.4 V and ss 0 C (M8).
 
-The pass gate is sized for how fast the switch gate must follow the opposite input, not for its DC
-drop (M6). The switch gate and the stage-4 drains are about 1 pF, and the gate should lag the opposite
-input's edge by no more than about 0.3 ns, so the pass gate has to stay near 300 ohm with VDD at 1.1 V.
+The pass gate is sized for the passive pair's output rather than for its DC drop (M6). The pMOS is
+held to W/L = 16 by its leakage in the active mode (7.7 nA at ff_hot), and the 80 um nMOS, whose gate
+sits at VAUX, carries the falling edge that turns the switch on. The gate lags the opposite input at
+mid-rail by 1 to 2.6 ns at EMF 1.6 V, more than the 0.3 ns first aimed at, but the switch turns on
+only once the opposite input is near 0 V, where the nMOS conducts well, and the mode gives 1.004 of
+the passive pair's output at ss_cold and tt, EMF 1.6 V (``benches/passive_mode.sp``, schematic).
 
 Expected behaviour
 ------------------

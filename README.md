@@ -36,6 +36,14 @@ upper input connects it to VOUT while its comparator says the input is above the
 body-bias pair ties each switch's n-well to the higher of its input and VOUT. The nMOS devices share
 the substrate, so they get no body bias.
 
+Below a supply-ready level, where the comparator and driver are too slow, the core runs in a
+low-supply mode: each switch gate is handed to the opposite input through a pass gate, so the switches
+work as a passive cross-coupled pair, and the comparator and stage 4 of the driver are disabled. A
+supply detector (floe_ready) sets the level near Vtn + abs(Vtp) of the same devices, each half changes
+mode only while its own input is low (floe_enable), and the pass gates' nMOS are driven from an
+auxiliary rail rectified from the inputs (floe_auxrail), so that the mode works from 0 V of output.
+The mode is described in `doc/low_supply_mode.rst`.
+
 ## Pins
 
 | pin | direction | domain | description |
