@@ -378,17 +378,35 @@ reads 81.4 %.
 
 Low-supply mode not built in time
 ---------------------------------
-The low-supply mode was reviewed and changed as the review asked (``doc/low_supply_mode.rst``). Its
-netlists (detector, auxiliary rail, pass gates, split stage 3) were simulated on the schematic on a
-side branch, but not drawn, so they were not merged: the drawn core would no longer match them. On
-the schematic at tt, 2.0 V peak, PCE was 83.39 % against 83.69 % without the mode, and the bias
-76.53 uA against 75.30 uA. At tt, EMF 1.6 V, the output reached 1.118 V from 0 V and from 1.5 V, 0.982
-of the passive pair's 1.139 V, under the 0.99 of the passive_ratio row. The detector's falling and
-rising levels on a slow ramp were 1.332 and 1.386 V at tt, 1.459 and 1.508 V at ss_cold, 1.319 and
-1.378 V at ss_hot and 1.181 and 1.244 V at ff_hot. The auxiliary rail was fed from the inputs instead
-of the switch wells, because at low amplitude the body-bias pair is off and a well floats (0.97 V
-with INP at 1.2 V and VOUT at 1.1 V). Fed from the wells, a cold start and a precharged run ended
-2.5 % apart. The rows that depend on it stay in ``signoff/pending``.
+The low-supply mode was first simulated on a side branch and not drawn, so it was not merged, and its
+netlists were lost with the branch. It was rebuilt from ``doc/low_supply_mode.rst``, each block landed
+on main as it simulated, and the core was then drawn with it.
+
+Auxiliary rail under VOUT
+-------------------------
+The first rail charged VAUX through diode-connected pMOS. They carry no DC current, so they charged
+only in weak inversion and left VAUX 0.2 to 0.35 V under VOUT (0.93 V against 1.13 V at ss_cold, EMF
+1.6 V). The pass nMOS, whose gate sits at VAUX, then needed 200 um to hold the passive pair's output
+(0.9938 of it at ss_cold, EMF 1.6 V). Each charging pMOS is now gated by the opposite input, VAUX
+follows the input peaks (1.21 V), and an 80 um pass nMOS gives 1.004 of the passive pair.
+
+Footer too large to draw
+------------------------
+The comparator's footer was first 720 um, which moved the release trip by 0.83 mV at ff_hot, 2.4 V,
+and was about 63 um long in 10 um fingers. It was halved to 360 um, which moves the trip by 1.67 mV
+there and 0.45 mV at tt, 1.8 V, and the stage-3 enables from 160 and 240 um to 80 and 120 um.
+
+Rows broken up by the columns from below
+----------------------------------------
+The first placement of the low-supply rows kept every device clear of each column that rose from the
+driver rows, and the rows grew to 86 um against 70 um of room. The columns now turn on Metal4 below
+the rows into a bundle at their right end.
+
+Core bench took a turn-on spike for the current zero
+----------------------------------------------------
+With the low-supply core the switch current crosses zero for a moment just after the turn-on, and the
+core bench timed the release from there: 31.6 ns at ss_cold. It now looks for the zero from the start
+of the current ramp, which gives 5.66 ns on the same run.
 
 The self-gated pair itself is caught at ss_cold, but in the sign-off fault run the patched copy
 released the P switch twice at ff_hot (1061.0 and 1066.1 ns), so that run gave no value and the pce

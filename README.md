@@ -127,8 +127,9 @@ waveform from `make plots` (extracted core, tt).
 The core is drawn by `layout/floe_core.py`, and `make layout` writes it to
 `build/layout/floe_core.gds`. Every device is the kit's own, drawn by the SG13_dev PCells through
 KLayout's Python module (`layout/kit_cells.py`, run with `$PYTHON_EXE`, one cell for each distinct
-size), and placed and wired by gdstk. Every size is read from `design/sizes.json`, so the layout
-follows a resizing. You need gdstk, which `make layout` installs from PyPI if it is missing.
+size), and placed and wired by gdstk. The sizes of the first blocks are read from
+`design/sizes.json`, and the low-supply blocks' devices and nets straight from their netlists, so the
+layout follows a resizing. You need gdstk, which `make layout` installs from PyPI if it is missing.
 
 ![floe_core layout](doc/floe_core_layout.png)
 
@@ -139,10 +140,10 @@ The two halves are one cell, mirrored about the vertical centre line. From the b
   Metal4, 4.8 um wide, to the centre line, where it meets the other half. Its source strap (IN) runs
   on Metal2 and Metal4, 4.8 um wide, to the comparator. The body-bias pair shares the switch's
   n-well, with its own ntap.
-- The comparator inverter and the four driver stages stand in a pMOS row (VDD n-well and ntap below
+- The comparator inverter and driver stages 1, 2 and 4 stand in a pMOS row (VDD n-well and ntap below
   it) and an nMOS row above it. Each stage's output is a Metal3 column in the gap after it, which the
   next stage's gate straps reach. Stage 4 sits right above its switch and drops onto the switch's
-  top gate bar.
+  top gate bar. Its two gates come from stage 3 through two columns in a slot before it.
 - The ptap above the nMOS row is tied to VSSP, and it is the only substrate tie of the core, apart
   from the taps of the divider dummies, which are VSSP too. VSSA has no tap.
 - The divider's rhigh strips lie side by side above the rows: the main legs are split in two
@@ -150,6 +151,19 @@ The two halves are one cell, mirrored about the vertical centre line. From the b
   strips stand one on each side of them. A shorted dummy stands at each end, with its own ptap.
 - The speed-up and kick capacitors lie at the outer edge, with their bottom plates (tap) joined on
   Metal5, and the top plates reached on TopMetal1.
+- Beside the divider lie the VAUX reservoir's half (on the VSSP riser) and the pass gate's PASS hold
+  capacitor.
+- Above the divider, four rows of small devices hold stage 3's NAND and NOR, the comparator's footer
+  and pull-up, the handover latch, the pass gate with its well pair and PASS inverter, and the VAUX
+  charging pMOS. Every terminal rises on Metal3 to a Metal4 track of its net in a channel above its
+  row. The nets that come from below (the comparator output and footer, `second`, stage 4's two
+  gates, the switch gate, IN and the capacitors) turn on Metal4 below the rows into a bundle of
+  columns at the rows' right end. VDD, VSSA and VSSP rise on Metal5 next to the centre line from
+  their buses.
+- At the centre line each half's IN column meets the other half's OPP column in a Metal4 crossover,
+  and the NREADY column and the VAUX tracks meet their mirror images.
+- The supply detector sits on top, above the P half: its rows left of the risers, and its 16 rhigh
+  strips right of the centre line under its filter and kick capacitors.
 
 | port | layer | place |
 |---|---|---|
@@ -330,7 +344,9 @@ runs both, and `make sizes` prints the derivation from the committed tables and 
 | floe_npair | cross-coupled nMOS | 340 um / 0.6 um, 34 fingers | Rn about 10 ohm at VGS = 1.8 V |
 | floe_edgecap | edge capacitors | 2 x 71 um x 71 um cap_cmim per input (15 pF) | slow the input edge to about 0.2 V/ns, within the MIM's largest allowed area |
 | floe_bodybias | cross-gated pMOS | 10 um / 0.5 um | charges the switch n-well within an input transition |
-| floe_driver | four inverters | pMOS 16, 32, 128, 240 um; nMOS 2, 24, 32, 160 um; 0.5 um | taper of four, wide last pMOS for the timed turn-off, stage 1 pMOS and stage 2 nMOS doubled and wide nMOS for a fast turn-on |
+| floe_driver | stages 1, 2 and 4 | pMOS 16, 32, 240 um; nMOS 2, 24, 160 um; 0.5 um | taper of four, wide last pMOS for the timed turn-off, stage 1 pMOS and stage 2 nMOS doubled and wide nMOS for a fast turn-on |
+| floe_driver | stage 3 | NAND with EN: pMOS 76 um, nMOS 18 um over an 80 um enable; NOR with ENB: nMOS 14 um, pMOS 48 um under a 120 um enable | each half drives its own stage-4 gate at the rate the 128/32 um inverter gave both; the enables sit at the rails |
+| floe_comparator | footer | nMOS 360 um / 0.5 um, gate EN | opens the inverter's pull-down in the low-supply mode; moves the release trip at IN by 0.45 mV at tt, 1.8 V |
 | floe_comparator | inverter | pMOS 18.4 um, nMOS 4 um, 0.5 um | thresholds closest at 0.5 um; about 45 uA at the trip |
 | floe_comparator | main divider | rhigh 4 um x 51.03 um and 46.16 um (34 kohm) | tap time constant about 8 ns; ratio 0.475 puts the release trip about 4 % above VDD; 4 um strips for mismatch |
 | floe_comparator | auxiliary divider | rhigh 0.5 um x 98.54 um from STATE | 5.6 % of the top conductance, 100 mV of hysteresis at IN at 1.8 V, which keeps an early release single |
@@ -339,6 +355,32 @@ runs both, and `make sizes` prints the derivation from the committed tables and 
 
 Several comparator values (Wp/Wn = 4.6, the 0.475 ratio, the 34 kohm divider) were tuned in the
 whole-circuit rectify runs; the script prints them as such, with the rule value beside each.
+
+The low-supply blocks were sized on their own benches, and each netlist gives the reason beside every
+device:
+
+| block | device | size | reason |
+|---|---|---|---|
+| floe_ready | sense diode and mirror, threshold nMOS | pMOS 5.2 um / 2 um, nMOS 1 um / 0.5 um | levels about 75 mV above Vtn + abs(Vtp) of the comparator's devices, tracking the meeting points |
+| floe_ready | sense leg | 8 x rhigh 0.5 um x 84.6 um (2 Mohm) | 0.35 uA at the trip, 1.0 uA at VDD 1.86 V, tt |
+| floe_ready | filter and kick | cap_cmim 24 um and 4 um square | ripple at the sense node about a tenth of the output's; regenerative edges |
+| floe_auxrail | charging pMOS | 8 um / 0.5 um, gated by the opposite input | VAUX at the input peaks |
+| floe_auxrail | reservoir | 2 x cap_cmim 18.4 um square | about 1 pF against the PASS nodes' edge charge |
+| floe_enable | sampling gate, latch | 2 um devices, keeper 1.5 um / 4 um | the mode changes only while the own input is low |
+| floe_passgate | pass nMOS, pass pMOS | 80 um / 0.6 um; 16 um / 1 um | the passive pair's output within 0.5 %; pMOS held to 7.7 nA of leakage in the active mode |
+| floe_passgate | PASS hold | cap_cmim 26 um square | keeps the pass nMOS's drive through the falling edge |
+
+### Bias
+
+The bias row counts the VSSA current at tt, 2.0 V peak. Every static path of the core returns there.
+
+| path | current at tt, 2.0 V peak |
+|---|---|
+| two main dividers and two auxiliary legs | about 27 uA each half, on average over the period |
+| two comparator inverters, near their trip during conduction | the rest of the first cut's 75.1 uA |
+| supply detector (floe_ready) | 1.03 uA at VDD 1.86 V (`make ready`) |
+| handover latches, pass gates, footers | none while static; below 10 nA in `benches/enable.sp` and `benches/driver_disable.sp` |
+| limit | 80 uA |
 
 ## Design notes
 
