@@ -8,7 +8,14 @@ switch has its own comparator, an inverter fed by an rhigh divider with an auxil
 hysteresis and a cap_cmim speed-up capacitor, and reaches its switch through a four-stage tapered
 driver. The comparator releases its switch near the zero of the switch current, so the switch
 conducts back far less than a diode-connected device would. Every device is sg13_hv, because the
-coil swing exceeds the rating of the thin-oxide devices. There is no trim.
+coil swing exceeds the rating of the thin-oxide devices. There is no trim. Below a supply-ready
+level the core hands each switch gate to the opposite input, so that it works as a passive
+cross-coupled pair there (``doc/low_supply_mode.rst``).
+
+The curves and tables of this datasheet were taken on the core before the low-supply mode and have not
+been taken again on the present core. The present core's figures at the sign-off corners are in the
+README's Results section, and the EMF curves beside the passive pair are still to be taken
+(``signoff/pending``, emf_sweep).
 
 Block diagram
 -------------
