@@ -6,7 +6,8 @@ low-supply mode (commit 623720f). Every figure comes from the schematic, since t
 yet contain the low-supply mode and ``make extract`` stops at LVS on this revision (4 cap_cmim, 6 rhigh,
 8 nMOS and 14 pMOS classes in the layout against 9, 8, 34 and 46 in the schematic). The binding figures
 still come from the extracted core once it is redrawn. No netlist change is kept, so
-``netlist/floe_comparator.sp`` is as it was.
+``netlist/floe_comparator.sp`` is as it was. The core has since been drawn with the low-supply mode,
+and its extracted figures are in the README's Results section.
 
 You repeat a whole-circuit figure with::
 
@@ -84,7 +85,7 @@ Residue cancel through the top leg (not kept)
 ---------------------------------------------
 The speed-up capacitor's residue is a charge on the tap that decays with the tap's time constant. A
 charge of the opposite sign put onto the tap just after the turn-on decays with the same time
-constant, so it removes the residue at the release at every passive corner, while the lead before the
+constant, so it removes the residue at the release at every passive corner, while the phase lead before the
 turn-on is untouched. The charge was made by a small gate on STATE driving a cap_cmim onto the middle
 of the main top leg:
 
