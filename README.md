@@ -274,6 +274,11 @@ own ammeter, so every efficiency is taken from the load's own current.
 | `benches/startup_margin.sp` | the EMF of the search, then VOUT held by a source on a staircase from 0 V to the settled output and back, 14 periods a level, the last five measured (`benches/measure_margin.py`): margin_ua, the least output current (switch current less the VDD current) over the load's current below 0.95 of the settled output, with its level and the latest release at the levels from 0.6 V |
 | `benches/emf_pair.sp` | the rectifier and the passive pair (`benches/passive_pair.sp`) side by side, each on its own tank and load, from a cold start at fixed EMFs of 1.6, 1.8, 2.0 and 2.2 V (`benches/measure_emf.py`): for each EMF and circuit vout_v, vpeak_v, pce_pct, gate_p_edges, gate_n_edges, mode_changes and active (the mode the window ends in); vout_ratio_min, the least VOUT of the rectifier over the passive pair's, and mode_changes, the rectifier's changes summed over the EMFs |
 | `benches/trip.sp` | DC trip points of the comparator over VDD 1.35 to 2.4 V (see `doc/trip_point.rst`) |
+| `benches/ready.sp` | the supply detector on a 1 ms ramp up and down, with ripple and in a fast start (`make ready`): rising_v, falling_v, hysteresis_mv, supply currents, ripple_toggles, start_edges |
+| `benches/enable.sp` | the handover latch with NREADY stepped while IN is high (`make enable`): rise_wait_ns and fall_wait_ns, the time from IN falling to EN moving |
+| `benches/passive_mode.sp` | the rectifier's passive mode beside the passive pair from a cold start at EMFs 1.6 to 2.2 V (`make passive-mode`): VOUT of both, their ratio, the gate's lag, VAUX and the pass pMOS's forward bias |
+| `benches/passgate_leakage.sp` | the pass gate's leakage in the active mode |
+| `benches/driver_disable.sp` | the comparator's VDD current and the driver's output current with EN low |
 | `benches/release.sp` | the comparator's release after an input edge and a ramp, and the tap's residue of the edge |
 | `model/model_bench.py` | a command bench: the block benches below on the corner's cells at VDD 1.2 to 2.6 V, the model at the corner's amplitude, and one rectify run on the same cells: model_pce_pct, transistor_pce_pct, pce_error_pts, the model's losses and the block figures at the supply nearest VOUT (pair_ohm, switch_ohm, release_ns and more) |
 | `benches/model_switch.sp` | on-resistance of each switch (slope between two current plateaus, gate driven by its own driver) and of each pair device |
