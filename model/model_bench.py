@@ -20,9 +20,10 @@ BENCHES = ROOT / "benches"
 NETLIST = ROOT / "netlist"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 
-# the grid starts above the supply-ready level, because below it the core runs in its low-supply mode and
-# the driver leaves the switch gate to the pass gate, so the switch and release benches have no edge to time
-VDD_GRID = (1.4, 1.6, 1.8, 2.0, 2.2, 2.4, 2.6)
+# the grid starts where the benches' output (0.93 of the grid value) lies above the supply-ready level,
+# because below it the core runs in its low-supply mode and the driver leaves the switch gate to the pass
+# gate, so the switch and release benches have no edge to time
+VDD_GRID = (1.6, 1.8, 2.0, 2.2, 2.4, 2.6)
 BIAS_GRID = tuple(round(0.05 * step, 2) for step in range(24))
 OUTPUT_RATIO = 0.93
 GATE_ON = 0.2
