@@ -10,12 +10,9 @@ floe-bridge switch timing testbench
 .param overdrive=2.4
 .param slew=0.2e9
 .param slope=0.23e9
-.param settle=1.5u
-.param top={settle+5n+(supply+overdrive)/slew}
+.param top={5n+(supply+overdrive)/slew}
 .csparam half={supply/2}
 .csparam top={top}
-.csparam settle={settle}
-.csparam stop_time={settle+90n}
 .options method=gear reltol=1e-4
 
 * input through the coil's few hundred ohms: a rising edge, then a ramp through VOUT
@@ -23,9 +20,7 @@ floe-bridge switch timing testbench
 * 0.23 V/ns across the source and switch is the 0.68 mA/ns current slope at the zero of the rectify run at tt
 * the ramp starts at the top of the edge, so the lobe lasts about 22 ns and carries about a half period's load charge
 * the release moves by about 0.3 ns for each ns of lobe, from the speed-up capacitor's residue of the edge
-* the input stays low for the settle time first, so that the supply detector and the handover latches
-* reach the ready state from whatever state the operating point leaves them in
-Vsource source 0 PWL(0 0 {settle+5n} 0 {top} {supply+overdrive} {top+(supply+overdrive)/slope} 0 {settle+90n} 0)
+Vsource source 0 PWL(0 0 5n 0 {top} {supply+overdrive} {top+(supply+overdrive)/slope} 0 90n 0)
 Rsource source sense 300
 Vsense sense INP 0
 Rsource_n INN 0 300
@@ -44,6 +39,11 @@ Vsense_vssp VSSP 0 0
 Xcore INP INN vout_pin VDD VSSA VSSP floe_core
 Xpair INP INN VSSP floe_npair
 Xedge INP INN VSSP floe_edgecap
+
+* both handover latches start in the active mode, where the rectifier's periods set them above the supply-ready
+* level; the bench's sources cannot, since a half left passive holds its input at VOUT through its switch and
+* the nMOS pair then holds the opposite input low
+.ic v(xcore.en_p)={supply} v(xcore.en_n)={supply}
 
 .control
 set num_threads=1

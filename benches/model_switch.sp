@@ -49,6 +49,11 @@ Rdrain_source_n drain_source_n pair_sense_n 100
 Vsense_pair_n pair_sense_n pair_drain_n 0
 Xpair_n pair_gate_n pair_drain_n 0 floe_npair
 
+* both handover latches start in the active mode, where the rectifier's periods set them above the supply-ready
+* level; the bench's sources cannot, since a half left passive holds its input at VOUT through its switch and
+* the nMOS pair then holds the opposite input low
+.ic v(xcore.en_p)={supply} v(xcore.en_n)={supply}
+
 .control
 set num_threads=1
 save v(INP) v(INN) v(vout_pin) v(xcore.gate_p) v(xcore.gate_n) i(Vsense_out) v(pair_drain) v(pair_drain_n) i(Vsense_pair) i(Vsense_pair_n)

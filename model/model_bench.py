@@ -20,15 +20,16 @@ BENCHES = ROOT / "benches"
 NETLIST = ROOT / "netlist"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 
-# the grid starts where the benches' output (0.93 of the grid value) lies above the supply-ready level,
-# because below it the core runs in its low-supply mode and the driver leaves the switch gate to the pass
-# gate, so the switch and release benches have no edge to time
-VDD_GRID = (1.6, 1.8, 2.0, 2.2, 2.4, 2.6)
+# the grid starts where the benches' output (0.93 of the grid value) lies above the supply-ready level's
+# rising value at tt (1.59 V), because below it the core runs in its low-supply mode and the driver leaves the
+# switch gate to the pass gate, so the switch and release benches have no edge to time
+VDD_GRID = (1.8, 2.0, 2.2, 2.4, 2.6)
 BIAS_GRID = tuple(round(0.05 * step, 2) for step in range(24))
 OUTPUT_RATIO = 0.93
 GATE_ON = 0.2
 LEAKAGE = 0.05e-6
-PARALLEL = 1
+# the rectify run and three block runs at once, one ngspice thread each
+PARALLEL = 4
 LOG_ERRORS = ("Error", "error:", "Timestep too small", "failed!")
 
 SWITCH_FIGURES = ("switch_p_ohm", "switch_n_ohm", "pair_p_ohm", "pair_n_ohm", "gate_p_on", "gate_n_on")
@@ -365,7 +366,7 @@ def main():
         settings["folder"].mkdir(parents=True, exist_ok=True)
         note(f"corner {corner}, {vpeak:g} V peak, runs in {settings['folder']}")
 
-        # Start the rectify run first, since it is the longest, then the blocks one at a time
+        # Start the rectify run first, since it is the longest, then the blocks beside it
         runner = Runner(settings)
         pool = ThreadPoolExecutor(max_workers=PARALLEL)
         try:
