@@ -5,7 +5,9 @@ floe-bridge cold-start testbench
 
 * defaults for a run by hand
 .param vdd=1.6
-.param emf={0.87*vdd}
+* the search starts at 1.22 times the target, where the EMF of the settled runs lay (1.15 to 1.25 times it at
+* every corner and amplitude), so that it takes few passes
+.param emf={1.22*vdd}
 .param vout_start={0.95*vdd}
 .csparam target={vdd}
 .csparam vout_start={vout_start}

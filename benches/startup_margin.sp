@@ -9,7 +9,9 @@ Vhold hold 0 PWL(0 0 1 0)
 
 * defaults for a run by hand
 .param vdd=1.6
-.param emf={0.87*vdd}
+* the search starts at 1.22 times the target, where the EMF of the settled runs lay (1.15 to 1.25 times it at
+* every corner and amplitude), so that it takes few passes
+.param emf={1.22*vdd}
 .param vout_start={0.95*vdd}
 .param rhold=1t
 .csparam target={vdd}

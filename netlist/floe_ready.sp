@@ -8,9 +8,12 @@ Xp1 sense sense VDD VDD sg13_hv_pmos w=5.2u l=2u ng=1
 Xp2 decide sense VDD VDD sg13_hv_pmos w=5.2u l=2u ng=1
 
 * threshold nMOS
-* 0.5 um like the comparator devices whose thresholds place the meeting point; at 0.6 um the ss 0 C level drops 10 mV against tt
-* W/L = 2 puts the level about 75 mV above Vtn + abs(Vtp) at tt
-Xn1 decide sense VSSA VSUB sg13_hv_nmos w=1u l=0.5u ng=1
+* W/L = 1/7.5 needs about 270 mV more gate drive than W/L = 2 at tt, so the rising level sits at 1.60 V there,
+* above the 1.34 to 1.37 V that the passive mode gives at 1.6 V peak at every corner and below the 1.76 to 1.78 V
+* that it gives at the 2.0 V peak EMF; the weak device also narrows the corners' spread from 315 to 177 mV
+* (doc/low_supply_mode.rst); 1 um wide, since a 0.5 um device lifts the level 20 mV and its contacts leave
+* Metal1 below the minimum area
+Xn1 decide sense VSSA VSUB sg13_hv_nmos w=1u l=7.5u ng=1
 
 * sense leg
 * eight equal strips of 250 kohm (2.0 Mohm) hold the leg near 0.35 uA at the trip and 0.5 uA at 1.86 V
