@@ -317,9 +317,14 @@ still open, the row says so and the item stands in ``signoff/pending``.
      - high
      - ``tests/faults/bodybias_self_gated.patch`` gives each body-bias pMOS its gate on its own source,
        in the netlist and the drawing alike, so LVS matches and the core is extracted again.
-     - The pce row: in the sign-off fault run, PCE at ss_cold fell to 44.51 % (tt 81.37 %), but the
-       ff_hot run released twice and gave no value, so the row reads an error, not a catch. It is a
-       listed miss in ``signoff/pending``.
+     - The pce row does not catch it: with the amplitude search started near the settled EMF, PCE falls
+       to 80.3, 79.9, 79.1 and 75.3 % at tt, ss_cold, ss_hot and ff_hot, all above 75 % (an earlier
+       run read 44.51 % at ss_cold only because its search passed through a low state). It is a listed
+       miss in ``signoff/pending``. A second slip, ``tests/faults/divider_wide.patch``, draws both legs
+       of each main divider 8 um wide instead of 4 um at the same length, in the netlist and the sizes
+       that the drawing reads, so LVS matches and the trip stays. The bias_current row catches it:
+       142.5 uA against 80 uA at tt (``signoff sim`` of the patched copy, core extracted again), while
+       the rectifier still settles with 20 edges and 81.2 % PCE.
    * - K8
      - The datasheet promised about 0.9 Vpeak over 1.6 to 2.6 V peak.
      - medium

@@ -411,3 +411,25 @@ of the current ramp, which gives 5.66 ns on the same run.
 The self-gated pair itself is caught at ss_cold, but in the sign-off fault run the patched copy
 released the P switch twice at ff_hot (1061.0 and 1066.1 ns), so that run gave no value and the pce
 row read an error rather than a fail. The fault stays in as a listed miss.
+
+Two states just above the supply-ready level
+--------------------------------------------
+With the first detector (rising level 1.325 V at tt, 1.156 V at ff_hot), the amplitude search at
+1.6 V peak did not settle at tt and ff_hot, and the cold start at tt ended at 0.731 of Vpeak. On the
+drawn core the comparator and driver, run on 1.3 to 1.5 V, turn each switch on late enough that the
+input overshoots VOUT by 0.2 to 0.4 V, so the active mode gives no Vpeak below about 1.75 V at tt and
+1.61 V at ff_hot, and the search moved between a passive pass and an active one. The threshold nMOS of
+the detector went from 1 um / 0.5 um to 1 um / 7.5 um, which puts the rising level at 1.52 to 1.69 V,
+above the passive and active outputs at 1.6 V peak and below the passive output at 2.0 V peak
+(doc/low_supply_mode.rst). The search then settled at tt and ff_hot, 1.6 V peak, in 4 and 3 passes.
+
+Model benches with a half left passive
+--------------------------------------
+The model's block benches and the core bench drive each input through a few hundred ohms with the other
+input held low. With the low-supply core, a half whose handover latch starts passive holds its input at
+VOUT through its own switch, and the nMOS pair then holds the other input low, so neither latch ever
+samples the detector: the release bench found no input crossing, and the gate-charge and bias benches
+ran on a passive half. A 1.5 us settle and then an input prologue did not help, for that reason (and the
+settle's transient also stopped at 90 ns, before the edge). Each bench now starts with both latches'
+outputs set active by ``.ic``, as the rectifier's periods leave them above the ready level, and the
+model's grid starts at 1.8 V, whose 1.67 V output lies above the rising level at tt.

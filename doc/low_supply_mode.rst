@@ -76,52 +76,88 @@ Rsense while the supply is not ready. The shorter leg carries more current at th
 higher VDD to trip, and once READY rises the short opens and the level falls: positive feedback.
 
 A 0.86 pF cap_cmim on node A forms a low-pass of about 170 ns with P1, so the 24 mV of output ripple
-reaches node A at about a tenth. The hysteresis, about 19 mV on a slow ramp, is therefore narrower than
-the ripple at the output but far wider than the ripple that the detector sees. A 4 um cap_cmim from
+reaches node A at about a tenth. The hysteresis, 45 to 55 mV on a slow ramp with the weak N1 of the
+levels below, is wider than the ripple at the output and far wider than the ripple that the detector sees. A 4 um cap_cmim from
 NREADY back to N1's drain makes each edge regenerative.
 
 Where the levels sit
 ~~~~~~~~~~~~~~~~~~~~
 The rising level Vr decides the mode after a cold start, and the falling level Vf decides it after a
-precharge. For one state at every EMF:
+precharge. The first detector put Vr just above the meeting point of the two output curves (1.325 V at
+tt), as the first analysis asked. On the drawn core that left two states at 1.6 V peak, and the
+amplitude search did not settle at tt and ff_hot. The levels were then raised, for the reasons below.
 
-* Vr must lie above the meeting point at each corner, or the circuit hands over to the poorer mode,
-  falls back below Vf and cycles.
-* Vr must lie below the passive pair's output at 1.6 V peak (1.354 to 1.357 V) wherever the active
-  mode is the better one there (tt, ff_hot, and ss_hot if its meeting point allows), or the cold start
-  at 1.6 V peak ends passive at 0.846 of Vpeak.
-* Vf may lie a little below the meeting point. Between Vf and the meeting point the active output is
-  within about 0.5 % of the passive one, and only a precharged run that falls from above reaches it.
+**What the drawn core does just above the meeting point.** At a fixed EMF, from a 1.6 V precharge,
+20 periods, extracted core, the active mode holds VOUT a little above the passive pair's, but its input
+overshoots VOUT by 0.2 to 0.4 V before the switch turns on, so Vpeak is far higher:
 
-So the targets are:
+.. list-table::
+   :header-rows: 1
+
+   * - EMF
+     - tt: mode, VOUT, Vpeak
+     - ff_hot: mode, VOUT, Vpeak
+   * - 1.7 V
+     - passive, 1.221 V, 1.436 V
+     - active, 1.220 V, 1.644 V
+   * - 1.8 V
+     - passive, 1.299 V, 1.528 V
+     - active, 1.309 V, 1.615 V
+   * - 1.9 V
+     - active, 1.377 V, 1.809 V
+     - active, 1.395 V, 1.620 V
+   * - 2.0 V
+     - active, 1.464 V, 1.762 V
+     - active, 1.478 V, 1.644 V
+   * - 2.1 V
+     - active, 1.549 V, 1.747 V
+     -
+   * - 2.2 V
+     - active, 1.631 V, 1.790 V
+     -
+
+(ngspice on the signoff deck of the rectify bench with its search replaced by one fixed-EMF run, with the
+first detector.) At VOUT 1.34 V and tt the switch turns on about 1.8 ns after the input crosses VOUT,
+and releases about 6 ns after its current's zero. So the active mode never gives Vpeak below about
+1.75 V at tt or 1.61 V at ff_hot, and 1.6 V peak can be reached only in the passive mode. With Vr at
+the meeting point, the search moved between a passive pass (Vpeak 1.52 V) and an active one (1.82 V)
+and stopped with no value; the cold start at tt ended active at 0.731 of Vpeak.
+
+**The passive pair at the two amplitudes.** The reference pair alone (``benches/passive_pair.sp``,
+schematic, from 0.72 of the EMF, 30 periods):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Meeting point
-     - Vr target
-     - Vf target
+     - EMF 1.9 V: VOUT, Vpeak
+     - EMF 2.45 V: VOUT, Vpeak
    * - tt
-     - 1.29 V
-     - 1.31 to 1.34 V
-     - Vr less 25 to 35 mV
+     - 1.370 V, 1.620 V
+     - 1.785 V, 2.130 V
    * - ss_cold
-     - 1.45 V
-     - 1.47 to 1.52 V
-     - Vr less 25 to 35 mV
+     - 1.369 V, 1.611 V
+     - 1.782 V, 2.127 V
    * - ss_hot
-     - to be measured
-     - above it, at most 1.34 V if it allows
-     - Vr less 25 to 35 mV
+     - 1.351 V, 1.617 V
+     - 1.764 V, 2.134 V
    * - ff_hot
-     - below 1.13 V
-     - 1.15 to 1.34 V
-     - Vr less 25 to 35 mV
+     - 1.368 V, 1.629 V
+     - 1.782 V, 2.134 V
 
-The built detector gives these levels on a 1 ms ramp (``make ready CORNER=...``, schematic, this
-revision), with no toggle under 24 mV of ripple 10 mV from either level and one READY edge in a cold
-start:
+**The rule.** For one state at 1.6 V peak, and a handover on the way to 2.0 V peak:
+
+* Vr lies above the passive output at 1.6 V peak (1.34 to 1.37 V at every corner), so a cold start there
+  stays passive;
+* Vf lies above the active output at the same EMF (1.38 V at tt, 1.40 V at ff_hot), so a precharged run
+  there falls back to the passive mode, and the two runs end in one state;
+* Vr lies below the passive output at the EMF of 2.0 V peak (1.76 to 1.78 V), so a cold start there
+  hands over.
+
+The threshold nMOS went from W/L = 2 (1 um / 0.5 um) to W/L = 1/7.5 (1 um / 7.5 um). A weaker N1 needs
+more gate drive, and also narrows the spread of the corners from 315 mV to 177 mV. The built detector
+gives these levels on a 1 ms ramp (``make ready CORNER=...``, schematic, this revision), with no toggle
+under 24 mV of ripple 10 mV from either level and one READY edge in a cold start:
 
 .. list-table::
    :header-rows: 1
@@ -131,27 +167,32 @@ start:
      - Vf
      - Bias at VDD 1.86 V
    * - tt
-     - 1.325 V
-     - 1.306 V
+     - 1.597 V
+     - 1.550 V
      - 1.03 uA
    * - ss_cold
-     - 1.471 V
-     - 1.453 V
+     - 1.692 V
+     - 1.647 V
      - 0.73 uA
    * - ss_hot
-     - 1.348 V
-     - 1.326 V
+     - 1.602 V
+     - 1.550 V
      - 0.91 uA
    * - ff_hot
-     - 1.156 V
-     - 1.134 V
+     - 1.515 V
+     - 1.460 V
      - 1.60 uA
 
-The ss_cold bias is from the same bench with the first cut's 5.4 pF filter, which does not change it.
-The meeting point at ss_hot was measured at about 1.34 V, so its rising level of 1.348 V lies between
-the meeting point and the passive output at 1.6 V peak (about 1.355 V), with little margin either way. At ss 0 C, 1.6 V peak, the meeting point (1.45 V) lies above the
-passive output (1.355 V), so the circuit stays passive there at about 0.846 of Vpeak, under the 0.85 of
-the cold-start state row. That row stays pending there with this analysis.
+The margins are about 40 mV over the ff_hot active output for Vf (1.460 against about 1.40 V at its
+1.6 V peak EMF), 130 mV over the passive output at 1.6 V peak for Vr, and 70 mV under the passive
+output at 2.0 V peak for Vr at ss_cold (1.692 against 1.764 to 1.782 V).
+
+**What it costs.** At 1.6 V peak the circuit works as the passive pair at every corner, at about
+0.83 to 0.85 of Vpeak against the 0.85 of the cold-start state row, which therefore stays pending at
+every corner where it falls short. Between the two amplitudes the rectifier gives the passive pair's
+output up to Vr, above it the active output, which is higher. The way to close the row is an active
+mode that turns on in time with VOUT at 1.4 V, where the comparator and driver run on about 0.15 V
+more than Vtn + abs(Vtp).
 
 Handover in each half
 ---------------------
