@@ -433,3 +433,17 @@ ran on a passive half. A 1.5 us settle and then an input prologue did not help, 
 settle's transient also stopped at 90 ns, before the edge). Each bench now starts with both latches'
 outputs set active by ``.ic``, as the rectifier's periods leave them above the ready level, and the
 model's grid starts at 1.8 V, whose 1.67 V output lies above the rising level at tt.
+
+Self-gated body bias no longer caught
+-------------------------------------
+The self-gated body-bias slip was caught by the pce row at ss_cold only while the amplitude search
+started at 0.87 of the target. Its first passes then ran from a low EMF, and with the slip the output
+stayed in a low state (36.5 % PCE). Once the search started near the settled EMF, the same slip gave
+80.3, 79.9, 79.1 and 75.3 % at tt, ss_cold, ss_hot and ff_hot, all above 75 %, and its cold start at
+ss_cold, 1.6 V peak, still ended at 0.853 of Vpeak. It stays as a listed miss. A second slip, both main
+divider legs drawn 8 um wide at the same length, keeps the trip and the function (20 edges, 81.2 % PCE
+at tt) but draws 142.5 uA at tt, which the bias row catches.
+
+A first try at that second slip gave the comparator's hold pMOS its gate on VSSA, so that it fought the
+inverter in both modes. The rectifier then settled at no amplitude (the search's passes moved between
+1.61 and 2.32 V at tt), which is an error and not a catch, so it was not kept.
