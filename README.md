@@ -269,8 +269,8 @@ own ammeter, so every efficiency is taken from the load's own current.
 
 | bench | what it prints |
 |---|---|
-| `benches/rectify.sp` | output precharged to 0.95 Vpeak, 20 periods, the last 5 measured: pce_pct, vout_ratio, reverse_charge_pct, turnoff_delay_ns (and per switch), release_min_ns, release_max_ns, bias_ua, gate_edges, vpeak_v |
-| `benches/startup.sp` | the same EMF search, then a cold start from 0 V for 12 us: rise_us, peak_voltage_v, and the state of its last five periods: end_ratio (VOUT over Vpeak), end_match (VOUT over the precharged run's), end_edges |
+| `benches/rectify.sp` | the EMF search from 1.175 to 1.241 times the target (where the settled runs at tt lie), each pass with the output precharged to 0.95 Vpeak or carried over, 20 periods, the last 5 measured: pce_pct, vout_ratio, reverse_charge_pct, turnoff_delay_ns (and per switch), release_min_ns, release_max_ns, bias_ua, gate_edges, vpeak_v |
+| `benches/startup.sp` | the same EMF search, then a cold start from 0 V, run in 1 us chunks from 2 us until the output has passed 90 % of the precharged run's and two checks a chunk apart agree within 0.4 %, or for 12 us: rise_us, peak_voltage_v, and the state of its last five periods: end_ratio (VOUT over Vpeak), end_match (VOUT over the precharged run's), end_edges |
 | `benches/startup_margin.sp` | the EMF of the search, then VOUT held by a source on a staircase from 0 V to the settled output and back, 14 periods a level, the last five measured (`benches/measure_margin.py`): margin_ua, the least output current (switch current less the VDD current) over the load's current below 0.95 of the settled output, with its level and the latest release at the levels from 0.6 V |
 | `benches/emf_pair.sp` | the rectifier and the passive pair (`benches/passive_pair.sp`) side by side, each on its own tank and load, from a cold start at fixed EMFs of 1.6, 1.8, 2.0 and 2.2 V (`benches/measure_emf.py`): for each EMF and circuit vout_v, vpeak_v, pce_pct, gate_p_edges, gate_n_edges, mode_changes and active (the mode the window ends in); vout_ratio_min, the least VOUT of the rectifier over the passive pair's, and mode_changes, the rectifier's changes summed over the EMFs |
 | `benches/trip.sp` | DC trip points of the comparator over VDD 1.35 to 2.4 V (see `doc/trip_point.rst`) |
@@ -280,7 +280,7 @@ own ammeter, so every efficiency is taken from the load's own current.
 | `benches/passgate_leakage.sp` | the pass gate's leakage in the active mode |
 | `benches/driver_disable.sp` | the comparator's VDD current and the driver's output current with EN low |
 | `benches/release.sp` | the comparator's release after an input edge and a ramp, and the tap's residue of the edge |
-| `model/model_bench.py` | a command bench: the block benches below on the corner's cells at VDD 1.2 to 2.6 V, the model at the corner's amplitude, and one rectify run on the same cells: model_pce_pct, transistor_pce_pct, pce_error_pts, the model's losses and the block figures at the supply nearest VOUT (pair_ohm, switch_ohm, release_ns and more) |
+| `model/model_bench.py` | a command bench: the block benches below on the corner's cells at VDD 1.8 to 2.6 V (0.93 of it held on VOUT, above the supply-ready level; each starts with both handover latches active by `.ic`), the model at the corner's amplitude, and one rectify run on the same cells: model_pce_pct, transistor_pce_pct, pce_error_pts, the model's losses and the block figures at the supply nearest VOUT (pair_ohm, switch_ohm, release_ns and more) |
 | `benches/model_switch.sp` | on-resistance of each switch (slope between two current plateaus, gate driven by its own driver) and of each pair device |
 | `benches/model_release.sp` | release after the switch current's zero and turn-on after the input crosses VOUT, with the pair and edge capacitors on the input |
 | `benches/model_bias.sp` | VSSA current of one comparator against its input, a slow sweep down from 1.2 VDD |
@@ -300,7 +300,7 @@ charge is the negative switch current from that zero until the gate passes 90 % 
 charge is the net switch charge plus the reverse charge, so the feedthrough of each gate edge
 cancels. Current that flows back at a turn-on lowers the forward charge rather than counting as
 reverse charge. rise_us is the time the output spends below 90 % of the precharged run's settled
-output during the 12 us cold start, so an output that never gets there reads 12 us. The measurement
+output during the cold start, which runs the whole 12 us unless the output passes 90 % and holds still, so an output that never gets there reads 12 us. The measurement
 refuses a window in which the output moves by more than 0.5 %, and a half period with two releases
 of one switch.
 
