@@ -59,54 +59,59 @@ each be measured. The testbenches tie VDD to VOUT and both grounds to 0 V throug
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/floe_bridge.toml BENCH` runs of each bench on this
-revision, with the core extracted from its layout (capacitance only, fingers merged) and the nMOS pair
-and edge capacitors schematic with estimated wire loads; `signoff run signoff/floe_bridge.toml`
-(`make check`, which `.ci/run` calls) runs the same benches. The range runs over the four corners (tt;
+Every figure below comes from the whole sign-off (`make signoff`, which `.ci/run` calls through
+`make check`), with the core extracted from its layout (capacitance only, fingers merged) and the nMOS
+pair and edge capacitors schematic with estimated wire loads. The range runs over the four corners (tt;
 ss 0 C and ss 70 C with wcs passives; ff 70 C with bcs) or the 20 mismatch seeds at tt, as the row
 says. Limits are the specification's, as locked in `signoff/floe_bridge.limits.toml`, and every row not
 met stands in `signoff/pending` with its reason.
 
 | row | limit | worst (where) | range | status |
 |---|---|---|---|---|
-| PCE at 2.0 V peak | >= 75 % | 80.97 % (ff_hot) | 80.97 to 83.21 % | met |
+| PCE at 2.0 V peak | >= 75 % | 80.97 % (ff_hot) | 80.97 to 83.25 % | met |
 | VOUT / Vpeak at 2.0 V peak | >= 0.85 | 0.895 (ss_cold) | 0.895 to 0.932 | met |
-| turn-off delay, slow corners | <= 3 ns | 5.43 ns (ss_cold) | 3.49 to 5.43 ns | pending |
-| reverse charge at 2.0 V peak | <= 5 % | 14.1 % (ss_cold) | 0 to 14.1 % | pending |
-| reverse charge, 20 seeds | <= 5 % | 3.53 % | 2.23 to 3.53 % | met |
-| cold start at 1.6 V peak | <= 10 us | 0.33 us (ss_hot) | 0.28 to 0.33 us at tt, ss_cold, ss_hot | see pending |
-| bias current at tt | <= 80 uA | 77.19 uA | | met |
+| turn-off delay, slow corners | <= 3 ns | 5.44 ns (ss_cold) | 3.49 to 5.44 ns | pending |
+| reverse charge at 2.0 V peak | <= 5 % | 14.0 % (ss_cold) | 0 to 14.0 % | pending |
+| reverse charge, 20 seeds | <= 5 % | 3.17 % | 1.99 to 3.17 % | met |
+| cold start at 1.6 V peak | <= 10 us | 0.33 us (ss_hot) | 0.27 to 0.33 us | met |
+| bias current at tt | <= 80 uA | 77.14 uA | | met |
+| PCE model against transistors at tt | <= 3 points | 2.16 points | model 81.08 %, transistors 83.25 % | met |
 | gate edges at tt | 20 | 20 | | met |
 | gate edges, every corner | 20 | 20 | 20 | met |
-| gate edges at 1.6 and 2.6 V peak | 20 | 2 of 8 runs give no value | 20 in the others | pending |
-| PCE at 2.0 V peak, tt (stretch) | >= 85 % | 83.21 % | | stretch, missed |
-| PCE at 1.6 V peak (stretch) | >= 70 % | 74.38 % (ss_hot) | 74.38 and 75.80 % at ss_hot and ss_cold, no value at tt | stretch |
+| gate edges at 1.6 and 2.6 V peak | 20 | 1 of 8 runs gives no value (ff_hot, 2.6 V) | 20 in the others | pending |
+| cold-start overshoot at 2.6 V peak | <= 3.3 V | 3.064 V (tt) | 2.933 to 3.064 V | met |
+| PCE at 2.0 V peak, tt (stretch) | >= 85 % | 83.25 % | | stretch, missed |
+| PCE at 1.6 V peak (stretch) | >= 70 % | 69.99 % (ff_hot) | 69.99 to 75.79 % | stretch |
 
-The project adds rows of its own for the release window, the mismatch run, the cold start's overshoot
-and the single operating state:
+The project adds rows of its own for the release window, the mismatch run, the nMOS pair and the single
+operating state:
 
 | row | limit | worst (where) | range | status |
 |---|---|---|---|---|
-| earliest release after the switch-current zero | >= 0.5 ns | -1.51 ns (ff_hot) | -1.51 to 5.43 ns | pending |
-| latest release after the switch-current zero | <= 3 ns | 5.43 ns (ss_cold) | -1.51 to 5.43 ns | pending |
-| earliest release, 20 seeds | >= 0.5 ns | 2.04 ns | 2.04 to 2.61 ns | met |
-| latest release, 20 seeds | <= 3 ns | 2.67 ns | 2.14 to 2.67 ns | met |
+| earliest release after the switch-current zero | >= 0.5 ns | -1.51 ns (ff_hot) | -1.51 to 5.44 ns | pending |
+| latest release after the switch-current zero | <= 3 ns | 5.44 ns (ss_cold) | -1.51 to 5.44 ns | pending |
+| earliest release, 20 seeds | >= 0.5 ns | 1.93 ns | 1.93 to 2.43 ns | met |
+| latest release, 20 seeds | <= 3 ns | 2.68 ns | 2.09 to 2.68 ns | met |
 | gate edges, 20 seeds | 20 | 20 | 20 | met |
-| start-up margin at 1.6 V peak | >= 0 uA | no value at tt | +1028 and +1299 uA at ss_hot and ss_cold | pending |
-| cold start's ending VOUT over the precharged run's | 0.97 to 1.03 | 1.000 | 1.000 at tt, ss_cold, ss_hot | see pending |
-| cold start's ending VOUT / Vpeak | >= 0.85 | 0.731 (tt) | 0.731 to 0.852 | pending |
-| cold start's ending gate edges | 20 | 20 | 20 at tt, ss_cold, ss_hot | see pending |
-| least VOUT over the passive pair's, EMF 1.6 to 2.2 V | >= 0.99 | 1.0000 (ss_hot) | 1.0000 to 1.0045 | met |
+| nMOS pair resistance (model bench, tt) | <= 15 ohm | 9.05 ohm | | met |
+| start-up margin at 1.6 V peak | >= 0 uA | +1195 uA (ss_hot) | +1195 to +1478 uA | met |
+| cold start's ending VOUT over the precharged run's | 0.97 to 1.03 | 1.000 | 1.000 | met |
+| cold start's ending VOUT / Vpeak | >= 0.85 | 0.837 (ss_hot) | 0.837 to 0.852 | pending |
+| cold start's ending gate edges | 20 | 20 | 20 | met |
+| least VOUT over the passive pair's, EMF 1.6 to 2.2 V | >= 0.99 | 1.0020 (ff_hot) | 1.0020 to 1.0028 | met |
 | mode changes in the settled windows, EMF 1.6 to 2.2 V | 0 | 0 | 0 | met |
 
-With the low-supply mode the rectifier now gives at least the passive pair's output at every EMF from
-1.6 to 2.2 V and every corner, in one mode, and every cold start at 1.6 V peak ends where the
-precharged run ends. What is still open is the release timing, which the mode made about 1 ns later at
-the slow corners, the state just above the supply-ready level at tt (1.6 V peak), where the input
-overshoots, and ss_hot at 1.6 V peak, which stays passive at 0.837 of Vpeak.
+These figures are from `make signoff` on revision 14cf60f (with the README and records of the next
+commits), whose floe_bridge verdict was SIGNOFF OPEN: every failing item stands in `signoff/pending`.
+With the low-supply mode the rectifier gives at least the passive pair's output at every EMF from 1.6
+to 2.2 V and every corner, in one mode, and every cold start at 1.6 V peak ends where the precharged
+run ends, with 20 gate edges. At 1.6 V peak it works as the passive pair at every corner, at 0.837 to
+0.852 of Vpeak, because the active mode of the drawn core overshoots there (doc/low_supply_mode.rst).
+What is still open is the release timing at the slow corners and at ff_hot, with the double release
+at ff_hot, 2.6 V peak, and that ending state at 1.6 V peak.
 
 The core on its own (`signoff run signoff/floe_core.toml`) passes DRC and LVS, and misses its own
-release row at ss_cold by the same late release as the whole circuit (5.66 ns against 5.43 ns, see
+release row at ss_cold by the same late release as the whole circuit (5.66 ns against 5.44 ns, see
 Layout).
 
 The sign-off tables print "on the schematic" for these rows, because the nMOS pair and the edge
@@ -429,13 +434,13 @@ These are listed in `signoff/pending` and described in `doc/failures.rst`, `doc/
 ## CPU time
 
 The extracted core with the low-supply mode has 80 transistors after the fingers are merged, against 26
-before, and a rectify run takes about 4 minutes at tt, 2.0 V peak (4 search passes) and up to 8 minutes
-where the search takes 8 passes (ss_cold), about three times as long as on the core without the mode.
-The EMF bench at one corner took about 12 minutes of wall time with eight runs side by side. A whole
-`signoff run signoff/floe_bridge.toml` was not completed on this revision: the benches were run one
-by one with `signoff sim`, eight at a time, and the rectify runs at the four corners and 20 seeds took
-about 35 minutes of wall time on 8 cores. The whole sign-off therefore takes well over the 30 minutes
-that CI aims at.
+before. The amplitude search starts at the EMF where the settled runs at tt lie, so a rectify run at tt,
+2.0 V peak, settles in two passes, about a minute, and the cold start stops once its output holds still
+(about 3 us of the 12 us it may run). `make signoff` on revision 14cf60f took 34.6 minutes of wall time
+on 8 cores: floe_core about 1.5 minutes, the specification rows 20.7 minutes (about 2.8 hours of
+ngspice time, of which the start-up margin's staircases take 41 minutes and the EMF bench 28 minutes),
+and the planted faults 12.9 minutes. With the unit tests and the extraction, `.ci/run` therefore takes
+a few minutes more than the 30 minutes that CI aims at.
 
 ## Reference
 
