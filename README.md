@@ -437,8 +437,8 @@ The extracted core with the low-supply mode has 80 transistors after the fingers
 before. The amplitude search starts at the EMF where the settled runs at tt lie, so a rectify run at tt,
 2.0 V peak, settles in two passes, about a minute, and the cold start stops once its output holds still
 (about 3 us of the 12 us it may run). `make signoff` on revision 14cf60f took 34.6 minutes of wall time
-on 8 cores: floe_core about 1.5 minutes, the specification rows 20.7 minutes (about 2.8 hours of
-ngspice time, of which the start-up margin's staircases take 41 minutes and the EMF bench 28 minutes),
+on 8 cores: floe_core about 1.5 minutes, the specification rows 20.7 minutes (about 2.8 hours summed over
+the runs, of which the start-up margin's staircases take 41 minutes and the EMF bench 28 minutes),
 and the planted faults 12.9 minutes. With the unit tests and the extraction, `.ci/run` therefore takes
 a few minutes more than the 30 minutes that CI aims at.
 
