@@ -12,10 +12,10 @@ coil swing exceeds the rating of the thin-oxide devices. There is no trim. Below
 level the core hands each switch gate to the opposite input, so that it works as a passive
 cross-coupled pair there (``doc/low_supply_mode.rst``).
 
-The curves and tables of this datasheet were taken on the core before the low-supply mode and have not
-been taken again on the present core. The present core's figures at the sign-off corners are in the
-README's Results section, and the EMF curves beside the passive pair are still to be taken
-(``signoff/pending``, emf_sweep).
+The tables of this datasheet come from the present core, with the low-supply mode, extracted from its
+layout. The curves against amplitude, the switching waveform and the start-up plot were taken on the
+core before that mode and say so; the curves against the EMF beside the passive pair are from the
+present core (``make emf-sweep``).
 
 Block diagram
 -------------
@@ -71,59 +71,59 @@ source                                   series L-R-C coil tank, Q = 20 (1.5 uH,
 input amplitude Vpeak                    1.6 to 2.6 V peak, differential, at the input under load
 load                                     1 kohm in parallel with 1 nF
 temperature                              0 to 70 C
-output                                   about 0.9 Vpeak, 1.45 to 2.45 V
-highest device voltage, cold start       2.89 V at 2.6 V peak (3.3 V rating)
+output                                   about 0.9 Vpeak from 2.0 V peak up; 0.84 to 0.85 Vpeak at 1.6 V peak
+highest device voltage, cold start       3.06 V at 2.6 V peak (3.3 V rating)
 =======================================  =====================================================
 
 Main figures
 ------------
 
-The figures below come from ``signoff run signoff/floe_bridge.toml`` on revision b42d3c8 (the CI
-run of ``.ci/run`` on a clean clone), with floe_core simulated as extracted from its layout
-(capacitance only, fingers merged), and floe_npair and floe_edgecap schematic. The sign-off tables
-label such runs "on the schematic", because two of their three cells are schematic. Vpeak is
-2.0 V unless the row says otherwise. The model figures come from the model bench
-(``model/model_bench.py``) at tt on revision b4210e1, which runs the block simulations on the same
-cells.
+The figures below come from ``make signoff`` on revision 14cf60f, with floe_core simulated as extracted
+from its layout (capacitance only, fingers merged), and floe_npair and floe_edgecap schematic. The
+sign-off tables label such runs "on the schematic", because two of their three cells are schematic.
+Vpeak is 2.0 V unless the row says otherwise. The model figures come from the model bench
+(``model/model_bench.py``) in the same run, which runs the block simulations on the same cells.
 
 =============================  =========  ========  ========  ========  =========  =============
 Figure                         tt         ss 0 C    ss 70 C   ff 70 C   Limit      Source
 =============================  =========  ========  ========  ========  =========  =============
-PCE                            84.49 %    83.53 %   83.24 %   82.02 %   >= 75 %    extracted
-PCE, model                     82.84 %                                  3 points   model
-VOUT / Vpeak                   0.929      0.905     0.906     0.917     >= 0.85    extracted
-release after current zero     1.58 ns    4.43 ns   2.60 ns   -2.06 ns  0.5 to 3   extracted
-reverse charge                 1.22 %     9.93 %    3.37 %    0 %       <= 5 %     extracted
-bias current (VSSA)            75.1 uA                                  <= 80 uA   extracted
+PCE                            83.25 %    81.07 %   81.56 %   80.97 %   >= 75 %    extracted
+PCE, model                     81.08 %                                  3 points   model
+VOUT / Vpeak                   0.927      0.895     0.898     0.932     >= 0.85    extracted
+release after current zero     2.32 ns    5.44 ns   3.49 ns   -1.51 ns  0.5 to 3   extracted
+reverse charge                 2.70 %     14.0 %    6.04 %    0 %       <= 5 %     extracted
+bias current (VSSA)            77.14 uA                                 <= 80 uA   extracted
 gate edges in 5 periods        20         20        20        20        20         extracted
-cold start, 1.6 V peak         0.76 us    0.57 us   0.65 us   12 us     <= 10 us   extracted
+PCE, 1.6 V peak                73.17 %    75.79 %   74.42 %   69.99 %   >= 70 %    stretch
+VOUT / Vpeak, 1.6 V peak       0.849      0.852     0.837     0.843                passive mode
+cold start, 1.6 V peak         0.28 us    0.31 us   0.33 us   0.27 us   <= 10 us   extracted
+cold start's end, 1.6 V peak   0.849      0.852     0.837     0.843     >= 0.85    extracted
+highest voltage, 2.6 V start   3.06 V     3.03 V    2.93 V    2.95 V    <= 3.3 V   extracted
 =============================  =========  ========  ========  ========  =========  =============
 
 The model's limit is its distance from the extracted PCE at tt, and the release window is 0.5 to
-3 ns after the zero. Over the 20 mismatch seeds at tt the reverse charge runs from 0.89 to 1.93 % and the release from
-1.24 to 2.14 ns after the current zero, with 20 gate edges in every seed. The rows in the last section
-are not met.
+3 ns after the zero. Over the 20 mismatch seeds at tt the reverse charge runs from 1.99 to 3.17 % and
+the release from 1.93 to 2.68 ns after the current zero, with 20 gate edges in every seed. At 1.6 V
+peak the core works as the passive pair at every corner (see the low-supply mode), so its release
+there is the passive pair's, about 11 ns after the zero. The rows in the last section are not met.
 
 Efficiency against amplitude
 ----------------------------
 
 .. image:: pce_vs_amplitude.png
 
-The curve comes from ``make sweep`` on revision b4210e1, which runs the rectify bench on the extracted
-core and the model from 1.6 to 2.6 V peak at tt, ss 0 C and ff 70 C. Its table, with every run that
-gave no value, is in ``doc/sweep.rst``. From 2.0 V peak up the extracted core gives 82.0 to 84.5 %,
-and the model reads 0.7 to 5.2 points lower (1.7 points at tt, 2.0 V peak), mostly because the block
-bench's release (2.4 ns at tt and 5.6 ns at ss 0 C, VDD 2.0 V) is later than the whole circuit's. Below 2.0 V peak the transistors fall into the low output state described
-under Open rows (56.8 % at ff 70 C, 1.6 V peak, and 58.2 % at tt, 1.8 V peak), or their amplitude
-search does not settle. The model finds that state only at ss 0 C, 1.6 V peak, where its release
-table gives 6.6 ns at VDD 1.6 V and 12 ns at 1.2 V. At ff 70 C from 2.2 V peak up the P switch releases twice in a half
-period, so those runs give no value.
+The curve comes from ``make sweep`` on revision b4210e1, on the core before the low-supply mode, which
+runs the rectify bench on the extracted core and the model from 1.6 to 2.6 V peak at tt, ss 0 C and
+ff 70 C. Its table is in ``doc/sweep.rst``. From 2.0 V peak up that core gave 82.0 to 84.5 %, and the
+model read 0.7 to 5.2 points lower. Below 2.0 V peak that core fell into a low output state, which the
+low-supply mode removes: the present core gives 70.0 to 75.8 % at 1.6 V peak as the passive pair (table
+above), and the curves against the EMF below show where it hands over.
 
 Loss breakdown
 --------------
 
 The model books every loss where the power goes, and the terms add up to the input power less the
-output power. At tt, 2.0 V peak (model bench, revision b4210e1):
+output power. At tt, 2.0 V peak (model bench, revision b4210e1, the core before the low-supply mode):
 
 ===========================================  =========
 Loss                                         Power
@@ -145,7 +145,7 @@ Switching waveforms
 
 .. image:: switching_2v0.png
 
-One period at tt, 2.0 V peak, extracted core (``make plots``). The switch current is the current of
+One period at tt, 2.0 V peak, extracted core before the low-supply mode (``make plots``). The switch current is the current of
 the VOUT pin. The short negative spikes at each turn-on are the input's edge capacitance discharging
 into VOUT as the switch closes.
 
@@ -154,8 +154,10 @@ Start-up
 
 .. image:: startup.png
 
-Cold starts from 0 V at tt, extracted core (``make plots``). At 2.0 V peak the output overshoots to about 2.0 V at
-0.5 us and settles within about 0.7 us. At 1.6 V peak it settles at about 1.22 V, in the low output state.
+Cold starts from 0 V at tt, extracted core before the low-supply mode (``make plots``). At 2.0 V peak
+the output overshoots to about 2.0 V at 0.5 us and settles within about 0.7 us. At 1.6 V peak that core
+settled at about 1.22 V, in a low output state; the present core instead reaches 90 % of its settled
+1.36 V in 0.28 us at tt, as the passive pair, and ends where a precharged run ends (table above).
 
 Layout and area
 ---------------
@@ -165,7 +167,7 @@ Layout and area
 ==================  ==========  =====================================
 Block               Drawn       Area
 ==================  ==========  =====================================
-floe_core           yes         188.9 um x 102.0 um, 19,266 um2
+floe_core           yes         161.2 um x 237.2 um, 38,229 um2
 floe_edgecap        no          about 20,200 um2 of MIM
 floe_npair          no          not drawn (two 340 um x 0.6 um nMOS)
 ==================  ==========  =====================================
@@ -176,24 +178,23 @@ signoff/floe_core.toml``).
 Open rows
 ---------
 
-These rows are not met. Each had three attempts, recorded in ``doc/failures.rst``, and stands in
-``signoff/pending`` with its best figure.
+These rows are not met. Each had three or more attempts, recorded in ``doc/failures.rst`` and
+``doc/release_attempts.rst``, and stands in ``signoff/pending`` with its best figure.
 
 ===================================  ===================  ==========================================
-Row                                  Best figure          Cause
+Row                                  Worst figure         Cause
 ===================================  ===================  ==========================================
-turn-off delay, slow corners         4.43 ns at ss 0 C    edge residue of the speed-up capacitor
-reverse charge                       9.93 % at ss 0 C     the same late release
-earliest release                     -2.06 ns at ff 70 C  bcs passives move the release early
-cold start at 1.6 V peak             12 us at ff 70 C     low output state
-gate edges at 1.6 and 2.6 V peak     3 of 8 runs          low output state, double release at ff 70 C
-start-up margin at 1.6 V peak        -470 uA at ff 70 C   low output state
-cold start's ending state            0.38 to 0.70 Vpeak   low output state
+turn-off delay, slow corners         5.44 ns at ss 0 C    edge residue with wcs passives, and the
+                                                          wiring of stage 3 to the low-supply rows
+reverse charge                       14.0 % at ss 0 C     the same late release
+earliest release                     -1.51 ns at ff 70 C  bcs passives move the release early
+gate edges at 1.6 and 2.6 V peak     1 of 8 runs          double release at ff 70 C, 2.6 V peak
+cold start's ending state            0.837 Vpeak, ss 70C  passive mode at 1.6 V peak
 ===================================  ===================  ==========================================
 
-At 1.6 V peak the rectifier has a second, low operating state. Near VDD = 1.1 V the comparator
-inverter's input sits below both thresholds at its trip, and the release comes about 10 ns after the
-current zero. Extrapolated from the release bench, the inverter comparator releases within 3 ns at
-ss 0 C only above about 1.63 V of VDD, while 1.6 V peak gives about 1.49 V in the normal state. You
-should therefore expect the low state at 1.6 V peak, and plan the link for 2.0 V peak or more where
-efficiency matters.
+At 1.6 V peak the rectifier works as the passive pair at every corner. With its output near 1.4 V the
+active mode of the drawn core turns each switch on so late that the input overshoots VOUT by 0.2 to
+0.4 V, and it never gives 1.6 V peak, so the supply-ready level sits above that point. You get 0.84 to
+0.85 of Vpeak there, against 0.85 in the specification, and the active mode from an output of about
+1.5 to 1.7 V up (``doc/low_supply_mode.rst``). Plan the link for 2.0 V peak or more where efficiency
+matters.
