@@ -194,6 +194,16 @@ output up to Vr, above it the active output, which is higher. The way to close t
 mode that turns on in time with VOUT at 1.4 V, where the comparator and driver run on about 0.15 V
 more than Vtn + abs(Vtp).
 
+**Passives at the opposite corner.** The weak N1 runs with about 0.3 V of overdrive, so the leg
+current, which the rhigh leg sets, moves the level more than it did with W/L = 2 (26 to 75 mV, review
+N1). On the same level probe the rising level is 1.826 V at ss 0 C with bcs passives and the falling
+level 1.311 V at ff 70 C with wcs passives. The first lies above the passive output at the 2.0 V peak
+EMF, so a cold start there would stay passive, and the second below the active output at the 1.6 V peak
+EMF, so two states return there. Neither crossing is a corner of the lock. Moving N1's gate to a tap of
+the leg (three sizes) did not help: the level still moved 70 to 80 mV each way, and the process spread
+grew. A detector whose leg current is not set by a resistor is not built; this stands in
+``signoff/pending`` (detector_crossings).
+
 Handover in each half
 ---------------------
 The mode of each half changes only while that half's own input is low, when its switch is off in both
