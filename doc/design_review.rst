@@ -439,8 +439,11 @@ still open, the row says so and the item stands in ``signoff/pending``.
        and ss_hot windows together; the gap is 1 to 20 mV.
      - high
      - The ss_hot meeting point was measured (about 1.34 V), which opens its window to 1.34 to 1.355 V.
-       The built detector's rising level there is 1.348 V. The crossings with the passives at the opposite
-       corner are not run for the detector.
+       The first detector's rising level there was 1.348 V. On the drawn core the levels were then
+       raised above the outputs at 1.6 V peak (rising 1.52 to 1.69 V, doc/low_supply_mode.rst), with a
+       weak threshold nMOS whose level follows rhigh more: 1.826 V rising at ss_cold with bcs passives
+       and 1.311 V falling at ff_hot with wcs, which break the one-state rule there. Open as
+       detector_crossings in ``signoff/pending``.
      - ``benches/ready.sp`` at the four corners; cold_start_state and passive_ratio at ss_hot.
    * - N2
      - Diode-connected pMOS leave VAUX 0.2 to 0.35 V under VOUT, so the pass nMOS has little drive.
