@@ -36,7 +36,7 @@ let tolerance = 0.004
 let tail = 7*period
 
 * columns of each circuit's file, each followed by its probe
-set rectifier = ( vin_p v(INP) vin_n v(INN) vout v(VOUT) icoil i(Vcoil) iload i(Vsense_load) gate_p v(xdut.xcore.gate_p) gate_n v(xdut.xcore.gate_n) )
+set rectifier = ( vin_p v(INP) vin_n v(INN) vout v(VOUT) icoil i(Vcoil) iload i(Vsense_load) gate_p v(xdut.xcore.gate_p) gate_n v(xdut.xcore.gate_n) ready v(xdut.xcore.ready) )
 set reference = ( vin_p v(REF_INP) vin_n v(REF_INN) vout v(REF_VOUT) icoil i(Vcoil_ref) iload i(Vsense_load_ref) gate_p v(REF_INN) gate_n v(REF_INP) )
 
 if emf_only > 0

@@ -13,6 +13,8 @@ import measure_rectify  # noqa: E402
 from measure_rectify import MeasureError, crossings, peak_amplitude, read_waveform, window_mean  # noqa: E402
 
 COLUMNS = ("time", "vin_p", "vin_n", "vout", "icoil", "iload", "gate_p", "gate_n")
+# the rectifier's file also carries the supply detector's READY, which gives its mode; the reference has none
+CIRCUIT_COLUMNS = {"rectifier": COLUMNS + ("ready",), "reference": COLUMNS}
 CIRCUITS = ("rectifier", "reference")
 PERIODS = 5
 SETTLED = measure_rectify.SETTLED
@@ -145,7 +147,7 @@ def measure_pair(folder, word):
     for circuit in CIRCUITS:
         path = folder / f"emf_{word}_{circuit}.dat"
         try:
-            results[circuit] = measure(read_waveform(path, COLUMNS))
+            results[circuit] = measure(read_waveform(path, CIRCUIT_COLUMNS[circuit]))
         except MeasureError as error:
             errors.append(f"EMF {word} V, {circuit}: {error}")
 

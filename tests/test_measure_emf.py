@@ -145,6 +145,19 @@ def test_mode_change_counts():
     assert figures["mode"] == "active"
 
 
+def ready_high(t, vout):
+    return vout
+
+
+def test_rectifier_without_ready_fails(tmp_path):
+    print("emf test: a rectifier file without the detector's READY column must fail")
+    folder = write_run(tmp_path, ["1.6"], {"1.6": wave("active")}, {"1.6": wave()})
+    done, figures = run_script(folder)
+    assert done.returncode == 1
+    assert "missing column(s) ready" in done.stderr
+    assert_no_summary(figures, "rectifier")
+
+
 def test_ready_column_sets_the_mode():
     print("emf test: a ready column that rises and falls inside the window counts two changes")
 
@@ -184,7 +197,7 @@ def test_emf_labels():
 
 def test_whole_run(tmp_path):
     print("emf test: a run folder of two EMFs gives each figure and the summary")
-    rectifier = {"1.6": wave("active", vout=1.2), "2": wave("active", vout=1.5)}
+    rectifier = {"1.6": wave("active", vout=1.2, ready=ready_high), "2": wave("active", vout=1.5, ready=ready_high)}
     reference = {"1.6": wave(vout=1.25), "2": wave(vout=1.45)}
     done, figures = run_script(write_run(tmp_path, ["1.6", "2"], rectifier, reference))
     assert done.returncode == 0, done.stderr
@@ -198,7 +211,7 @@ def test_whole_run(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     print("emf test: an EMF listed without its reference file gives the rectifier's figures and no summary")
-    folder = write_run(tmp_path, ["1.6"], {"1.6": wave("active")}, {"1.6": wave()})
+    folder = write_run(tmp_path, ["1.6"], {"1.6": wave("active", ready=ready_high)}, {"1.6": wave()})
     (folder / "emf_1.6_reference.dat").unlink()
     done, figures = run_script(folder)
     assert done.returncode == 1
@@ -209,7 +222,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_reference_that_is_not_passive_fails(tmp_path):
     print("emf test: a reference whose gates are driven is a fault of the bench")
-    folder = write_run(tmp_path, ["1.6"], {"1.6": wave("active")}, {"1.6": wave("active")})
+    folder = write_run(tmp_path, ["1.6"], {"1.6": wave("active", ready=ready_high)}, {"1.6": wave("active")})
     done, figures = run_script(folder)
     assert done.returncode == 1
     assert "do not follow" in done.stderr
