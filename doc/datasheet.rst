@@ -119,6 +119,28 @@ model read 0.7 to 5.2 points lower. Below 2.0 V peak that core fell into a low o
 low-supply mode removes: the present core gives 70.0 to 75.8 % at 1.6 V peak as the passive pair (table
 above), and the curves against the EMF below show where it hands over.
 
+Output and efficiency against the coil EMF
+------------------------------------------
+
+.. image:: emf_sweep.png
+
+``make emf-sweep`` (revision 36db8a3, the present core extracted) runs the rectifier and the passive
+pair on the same leaf blocks side by side, each from a cold start at a fixed EMF, 0.1 V apart from 1.5
+to 3.3 V, at the four corners; the whole table is in ``doc/emf_sweep.rst``. All 76 runs gave a value,
+and no run changed mode in its settled window. The rectifier's mode is its supply detector's READY.
+
+* Below the handover the rectifier works as the passive pair: its VOUT is 1.002 to 1.006 of the pair's.
+  Its PCE there is 2.5 to 3.8 points lower than the pair's (71.0 against 74.7 % at tt, EMF 2.0 V),
+  because each switch gate is charged from the opposite input through the pass gate, which dissipates
+  what the pair's direct gate connection returns to the tank.
+* It hands over at an EMF of 2.2 V at tt (VOUT 1.63 V), 2.4 V at ss 0 C, 2.3 V at ss 70 C and 2.1 V at
+  ff 70 C. From there VOUT is 1.017 to 1.042 of the pair's, and PCE 80.7 to 83.2 %, against 53 to 71 %
+  for the pair, whose PCE falls as the EMF rises.
+* At ss 0 C the handover EMF (2.4 V) lies just under the 2.42 V that gives 2.0 V peak there, so a cold
+  start at 2.0 V peak hands over with little margin.
+* At ff 70 C from an EMF of 2.7 V up (about 2.2 V peak and more) PCE drops to 73 to 79 %, where the P
+  switch releases early and twice (the open release rows).
+
 Loss breakdown
 --------------
 
