@@ -328,9 +328,9 @@ still open, the row says so and the item stands in ``signoff/pending``.
    * - K8
      - The datasheet promised about 0.9 Vpeak over 1.6 to 2.6 V peak.
      - medium
-     - The datasheet is to give VOUT and PCE against the EMF beside the passive pair from
-       ``make emf-sweep``. Only a subset (tt, EMF 1.6 and 2.0 V) was run on the present core.
-     - ``doc/emf_sweep.rst``, open.
+     - The datasheet gives VOUT and PCE against the EMF beside the passive pair from ``make emf-sweep``,
+       run at the four corners from EMF 1.5 to 3.3 V on the present core (76 runs, all with a value).
+     - ``doc/emf_sweep.rst`` and the datasheet's EMF section.
    * - K9
      - The 34 kohm tap runs about 100 um across the core.
      - low
