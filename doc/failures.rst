@@ -421,7 +421,8 @@ input overshoots VOUT by 0.2 to 0.4 V, so the active mode gives no Vpeak below a
 1.61 V at ff_hot, and the search moved between a passive pass and an active one. The threshold nMOS of
 the detector went from 1 um / 0.5 um to 1 um / 7.5 um, which puts the rising level at 1.52 to 1.69 V,
 above the passive and active outputs at 1.6 V peak and below the passive output at 2.0 V peak
-(doc/low_supply_mode.rst). The search then settled at tt and ff_hot, 1.6 V peak, in 4 and 3 passes.
+(doc/low_supply_mode.rst). In the CI run of f8637ad the search at 1.6 V peak settled in 1, 2, 2 and 4
+passes at tt, ff_hot, ss_cold and ss_hot.
 
 Model benches with a half left passive
 --------------------------------------
