@@ -27,10 +27,8 @@ Vsense_vssp VSSP 0 0
 
 Xcore INP INN VOUT VDD VSSA VSSP floe_core
 
-* both handover latches start in the active mode, where the rectifier's periods set them above the supply-ready
-* level; the bench's sources cannot, since a half left passive holds its input at VOUT through its switch and
-* the nMOS pair then holds the opposite input low
-.ic v(xcore.en_p)={supply} v(xcore.en_n)={supply}
+* both handover latches start in the active mode
+.include active_start.sp
 
 .control
 set num_threads=1

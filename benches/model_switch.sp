@@ -49,10 +49,8 @@ Rdrain_source_n drain_source_n pair_sense_n 100
 Vsense_pair_n pair_sense_n pair_drain_n 0
 Xpair_n pair_gate_n pair_drain_n 0 floe_npair
 
-* both handover latches start in the active mode, where the rectifier's periods set them above the supply-ready
-* level; the bench's sources cannot, since a half left passive holds its input at VOUT through its switch and
-* the nMOS pair then holds the opposite input low
-.ic v(xcore.en_p)={supply} v(xcore.en_n)={supply}
+* both handover latches start in the active mode
+.include active_start.sp
 
 .control
 set num_threads=1

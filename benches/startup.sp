@@ -5,10 +5,7 @@ floe-bridge cold-start testbench
 
 * defaults for a run by hand
 .param vdd=1.6
-* the search starts where the settled runs at tt lay: 1.175, 1.237 and 1.241 times the target at 1.6, 2.0
-* and 2.6 V peak (1.15 to 1.25 times it at the other corners), so that most runs take one or two passes
-.param emf={vdd*(vdd < 2 ? 1.175+0.155*(vdd-1.6) : 1.237+0.0067*(vdd-2))}
-.param vout_start={0.95*vdd}
+.include search_start.sp
 .csparam target={vdd}
 .csparam vout_start={vout_start}
 .csparam emf_start={emf}
