@@ -116,7 +116,7 @@ overshoots VOUT by 0.2 to 0.4 V before the switch turns on, so Vpeak is far high
      - active, 1.631 V, 1.790 V
      -
 
-(ngspice on the signoff deck of the rectify bench with its search replaced by one fixed-EMF run, with the
+(revision 1903018, ngspice on the signoff deck of the rectify bench with its search replaced by one fixed-EMF run, with the
 first detector.) At VOUT 1.34 V and tt the switch turns on about 1.8 ns after the input crosses VOUT,
 and releases about 6 ns after its current's zero. So the active mode never gives Vpeak below about
 1.75 V at tt or 1.61 V at ff_hot, and 1.6 V peak can be reached only in the passive mode. With Vr at
@@ -124,7 +124,7 @@ the meeting point, the search moved between a passive pass (Vpeak 1.52 V) and an
 and stopped with no value; the cold start at tt ended active at 0.731 of Vpeak.
 
 **The passive pair at the two amplitudes.** The reference pair alone (``benches/passive_pair.sp``,
-schematic, from 0.72 of the EMF, 30 periods):
+schematic, revision 1903018, ngspice from 0.72 of the EMF, 30 periods):
 
 .. list-table::
    :header-rows: 1
