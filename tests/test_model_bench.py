@@ -197,7 +197,7 @@ def test_rectify_deck_resolves_its_includes():
                                    {"vdd": 1.6}, bridge)
     includes = re.findall(r"(?m)^\s*\.include\s+(\S+)", text)
     assert includes == ["/run/header.spice", "/run/cells.spice", str(ROOT / "benches" / "coil_tank.sp"),
-                        str(ROOT / "benches" / "search.ctl")]
+                        str(ROOT / "benches" / "search_start.sp"), str(ROOT / "benches" / "search.ctl")]
     assert text.count(".subckt floe_bridge ") == 1
     assert ".param vdd=1.6\n.end" in text
 
