@@ -10,20 +10,25 @@ AT = $(if $(VDD),--at vdd=$(VDD),)
 JOBS ?= 2
 EMF_OPTIONS ?=
 
-.PHONY: all check test layout extract layout-picture signoff tables sizes rectify startup trip ready enable passive-mode trip-corners release crossings plots sweep emf-sweep clean
+.PHONY: all check test layout extract layout-picture signoff signoff-core tables sizes rectify startup trip ready enable passive-mode trip-corners release crossings plots sweep emf-sweep clean
 
 all: check
 
-# Build from source, then the unit tests, the drawn core and the whole sign-off
-check: sizes test extract signoff
+# Build from source, then the unit tests beside the drawn core's sign-off, then the whole circuit's
+# Each of the two side-by-side targets prints its output as one block when it ends.
+check: sizes extract
+	$(MAKE) --no-print-directory --output-sync=target -j2 test signoff-core
+	signoff run $(CONFIG)
 
 test:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
-	signoff run $(CORE_CONFIG)
+signoff: signoff-core
 	signoff run $(CONFIG)
+
+signoff-core:
+	signoff run $(CORE_CONFIG)
 
 # Drawn core: kit PCells through KLayout's Python, placed and wired by gdstk
 layout:

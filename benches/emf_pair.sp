@@ -70,7 +70,7 @@ foreach emf_value $emf_list
   let reference_before = 0
   echo "emf $emf_value V: cold start"
   stop when time > $&check_at
-  tran 20p $&longest 0 50p
+  tran 20p $&longest 0 100p
   while settled = 0
     let now = time[length(time) - 1]
     let first_start = now - 5*period

@@ -12,7 +12,7 @@ from measure_rectify import MeasureError, crossings, current_zero, format_value,
 
 COLUMNS = ("time", "vin_p", "vin_n", "vout", "iswitch", "isupply", "gate_p", "gate_n", "iload")
 FREQUENCY_HZ = 13.56e6
-HOLD_PERIODS = 14
+HOLD_PERIODS = 10
 PERIODS = 5
 RELEASE_FROM_V = 0.6
 TOP_SHARE = 0.95

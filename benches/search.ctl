@@ -18,7 +18,7 @@ while pass < 16
   alterparam vout_start = $&vout_now
   reset
   echo "search pass $&pass: EMF $&emf_now V"
-  tran 20p $&stop 0 50p
+  tran 20p $&stop 0 100p
   let vd = v(INP) - v(INN)
   meas tran vd_high max vd from=$&window to=$&stop
   meas tran vd_low min vd from=$&window to=$&stop

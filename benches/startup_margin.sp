@@ -23,7 +23,7 @@ meas tran vout_settled avg v(VOUT) from=$&window to=$&stop
 * build the staircase up from 0 V and back down from the settled output
 let steps = floor(vout_settled/0.1 + 0.5)
 let level_step = vout_settled/steps
-let hold_time = 14*period
+let hold_time = 10*period
 let ramp_time = 20n
 let count = 2*steps + 2
 let levels = vector(count)

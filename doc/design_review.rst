@@ -223,8 +223,10 @@ still open, the row says so and the item stands in ``signoff/pending``.
    * - G6
      - A few periods per level show only the starting state.
      - medium
-     - The margin bench holds each level 14 periods and measures the last five, up from 0 V and down
-       from the settled output.
+     - The margin bench holds each level 10 periods and measures the last five, up from 0 V and down
+       from the settled output. Read again with the window ending at the 10th period, the 14-period
+       staircases of make signoff on revision 14cf60f give every level's margin within 18 uA at every
+       corner, and the least margin within 1 uA.
      - startup_margin at every corner.
    * - H1
      - The passive state gives VOUT about 0.846 Vpeak and the active state 0.905 or more, so any

@@ -242,7 +242,7 @@ do all the set-up and work on a fresh clone:
 | command | what it does |
 |---|---|
 | `make rectify` | runs the rectifier at the typical corner, 2.0 V peak, and prints its figures |
-| `make check` | installs pytest if it is missing, runs the unit tests, draws and extracts the core (`make extract`), then `signoff run` on `signoff/floe_core.toml` and `signoff/floe_bridge.toml` |
+| `make check` | draws and extracts the core (`make extract`), runs the unit tests (installing pytest if it is missing) beside `signoff run` on `signoff/floe_core.toml`, then `signoff run` on `signoff/floe_bridge.toml` |
 
 `make check` is also what CI runs (`.ci/run`). The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -276,8 +276,8 @@ own ammeter, so every efficiency is taken from the load's own current.
 |---|---|
 | `benches/rectify.sp` | the EMF search from 1.175 to 1.241 times the target (where the settled runs at tt lie), each pass with the output precharged to 0.95 Vpeak or carried over, 20 periods, the last 5 measured: pce_pct, vout_ratio, reverse_charge_pct, turnoff_delay_ns (and per switch), release_min_ns, release_max_ns, bias_ua, gate_edges, vpeak_v |
 | `benches/startup.sp` | the same EMF search, then a cold start from 0 V, run in 1 us chunks from 2 us until the output has passed 90 % of the precharged run's and two checks a chunk apart agree within 0.4 %, or for 12 us: rise_us, peak_voltage_v, and the state of its last five periods: end_ratio (VOUT over Vpeak), end_match (VOUT over the precharged run's), end_edges |
-| `benches/startup_margin.sp` | the EMF of the search, then VOUT held by a source on a staircase from 0 V to the settled output and back, 14 periods a level, the last five measured (`benches/measure_margin.py`): margin_ua, the least output current (switch current less the VDD current) over the load's current below 0.95 of the settled output, with its level and the latest release at the levels from 0.6 V |
-| `benches/emf_pair.sp` | the rectifier and the passive pair (`benches/passive_pair.sp`) side by side, each on its own tank and load, from a cold start at fixed EMFs of 1.6, 1.8, 2.0 and 2.2 V (`benches/measure_emf.py`): for each EMF and circuit vout_v, vpeak_v, pce_pct, gate_p_edges, gate_n_edges, mode_changes and active (the mode the window ends in); vout_ratio_min, the least VOUT of the rectifier over the passive pair's, and mode_changes, the rectifier's changes summed over the EMFs |
+| `benches/startup_margin.sp` | the EMF of the search, then VOUT held by a source on a staircase from 0 V to the settled output and back, 10 periods a level, the last five measured (`benches/measure_margin.py`): margin_ua, the least output current (switch current less the VDD current) over the load's current below 0.95 of the settled output, with its level and the latest release at the levels from 0.6 V |
+| `benches/emf_pair.sp` | the rectifier and the passive pair (`benches/passive_pair.sp`) side by side, each on its own tank and load, from a cold start at fixed EMFs of 1.6, 1.8, 2.0 and 2.2 V, one run for each EMF in sign-off (the rows' `at`) and all four in one run by hand (`benches/measure_emf.py`): for each EMF and circuit vout_v, vpeak_v, pce_pct, gate_p_edges, gate_n_edges, mode_changes and active (the mode the window ends in); vout_ratio_min, the least VOUT of the rectifier over the passive pair's, and mode_changes, the rectifier's changes summed over the EMFs |
 | `benches/trip.sp` | DC trip points of the comparator over VDD 1.35 to 2.4 V (see `doc/trip_point.rst`) |
 | `benches/ready.sp` | the supply detector on a 1 ms ramp up and down, with ripple and in a fast start (`make ready`): rising_v, falling_v, hysteresis_mv, supply currents, ripple_toggles, start_edges |
 | `benches/enable.sp` | the handover latch with NREADY stepped while IN is high (`make enable`): rise_wait_ns and fall_wait_ns, the time from IN falling to EN moving |
