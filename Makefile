@@ -10,6 +10,11 @@ AT = $(if $(VDD),--at vdd=$(VDD),)
 JOBS ?= 2
 EMF_OPTIONS ?=
 
+# Parallel runs of the whole circuit's sign-off, twice the cores
+# signoff gives each planted fault the runs divided by the number of faults, so at one a core the
+# five faults run their corners one after another; at two a core each runs three corners at once.
+SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
+
 .PHONY: all check test layout extract layout-picture signoff signoff-core tables sizes rectify startup trip ready enable passive-mode trip-corners release crossings plots sweep emf-sweep clean
 
 all: check
@@ -18,14 +23,14 @@ all: check
 # Each of the two side-by-side targets prints its output as one block when it ends.
 check: sizes extract
 	$(MAKE) --no-print-directory --output-sync=target -j2 test signoff-core
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 test:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir pytest
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: signoff-core
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 signoff-core:
 	signoff run $(CORE_CONFIG)
