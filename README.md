@@ -434,13 +434,28 @@ These are listed in `signoff/pending` and described in `doc/failures.rst`, `doc/
 ## CPU time
 
 The extracted core with the low-supply mode has 80 transistors after the fingers are merged, against 26
-before. The amplitude search starts at the EMF where the settled runs at tt lie, so a rectify run at tt,
-2.0 V peak, settles in two passes, about a minute, and the cold start stops once its output holds still
-(about 3 us of the 12 us it may run). `make signoff` on revision 14cf60f took 34.6 minutes of wall time
-on 8 cores: floe_core about 1.5 minutes, the specification rows 20.7 minutes (about 2.8 hours summed over
-the runs, of which the start-up margin's staircases take 41 minutes and the EMF bench 28 minutes),
-and the planted faults 12.9 minutes. With the unit tests and the extraction, `.ci/run` therefore takes
-a few minutes more than the 30 minutes that CI aims at.
+before. The amplitude search starts at the EMF where the settled runs at tt lie, so most rectify runs
+settle in one or two passes of 20 periods, about a minute at tt, 2.0 V peak, and the cold start stops
+once its output holds still (about 3 us of the 12 us it may run). The specification rows' runs add up
+to about two hours: the start-up margin's four staircases 32 minutes, the start-up bench 28, the rectify
+runs 40 and the EMF bench 20 (summed run times of `make check` on revision b8f7f58, one run a core).
+
+Three choices keep this low:
+
+- The transient's largest step is 100 ps. At tt, 2.0 V peak, the signoff deck of the rectify bench
+  gives PCE 83.240 % against 83.246 % with 50 ps, the release 2.317 ns against 2.320 ns and reverse charge
+  2.689 % against 2.698 %, in 53 s against 72 s (ngspice alone, revision 97dbee6).
+- Each staircase level of the start-up margin is held 10 periods and its last five are measured. Read
+  with the window ending at the 10th period, the 14-period staircases of revision 14cf60f give every
+  level's margin within 18 uA at every corner, and the least margin within 1 uA.
+- The EMF bench runs each EMF as a run of its own, and the rows with the longest runs come first.
+
+`make check` runs the whole circuit's sign-off at two runs a core (`SIGNOFF_JOBS`). signoff gives each
+planted fault its share of the runs, the total divided by the number of faults, so at one run a core
+each of the five faults simulated its corners one or two at a time and the faults took 9.4 minutes;
+at two runs a core each runs three corners at once, and they take 3.7 minutes. The figures are the same
+to the last digit. `make check` on a clean clone of revision a78c252 took 22.2 minutes on 8 cores,
+with two other ngspice runs on the machine: the specification rows 17.4 minutes and the faults 3.7.
 
 ## Reference
 
