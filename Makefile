@@ -15,7 +15,7 @@ EMF_OPTIONS ?=
 # five faults run their corners one after another; at two a core each runs three corners at once.
 SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
-.PHONY: all check test layout extract layout-picture signoff signoff-core tables sizes rectify startup trip ready enable passive-mode trip-corners release crossings plots sweep emf-sweep clean
+.PHONY: all check test layout extract layout-picture signoff signoff-core tables sizes rectify startup trip ready enable passive-mode trip-corners release release-vtn crossings plots sweep emf-sweep clean
 
 all: check
 
@@ -78,6 +78,9 @@ passive-mode:
 
 release:
 	$(PYTHON) benches/run_corner.py benches/release.sp $(CORNER)
+
+release-vtn:
+	$(PYTHON) benches/run_corner.py benches/release_vtn.sp $(CORNER)
 
 # Trip point at every corner, skewed processes included
 trip-corners:

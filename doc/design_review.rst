@@ -473,3 +473,75 @@ still open, the row says so and the item stands in ``signoff/pending``.
      - Vf lies at or above the meeting point at tt (1.306 V) and ss_cold (1.453 V), and 19 mV below it
        at ss_hot, where only a precharged run falling from above can stop.
      - passive_ratio and mode_changes at every corner.
+
+Comparator with its trip near Vtn
+---------------------------------
+A comparator whose inverter nMOS is stronger than its pMOS (6 um / 0.5 um pMOS, 11 um / 0.45 um nMOS),
+with a main divider ratio of 0.38, a 20 um speed-up capacitor and the driver at the kit's minimum
+length, was read by one reviewer who had only the specification, the plan and the change. On the
+schematic it puts every corner's release at 2.0 V peak inside 0.5 to 3 ns (``doc/release_attempts.rst``).
+It is landed as the leaf blocks ``netlist/floe_comparator_vtn.sp`` and ``netlist/floe_driver_short.sp``
+with ``benches/release_vtn.sp``; the core, the sizing script and the layout do not use it, and each
+finding below is open until the run beside it is made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Finding
+     - Severity
+     - Run that settles it
+   * - Z1
+     - The inverter no longer has equal current factors and a trip at VOUT, so the plan's trip-error
+       budget of about 1 mV at the tap no longer describes it; the trip moves about 49 mV at the tap
+       between VDD 1.86 and 1.4 V, differently at each corner. The plan must give the intended trip
+       against VDD, with a tolerance at each corner, and restate k and the length rule.
+     - high
+     - The trip sweep over VDD 1.35 to 2.4 V at every corner, referred to IN and read at STATE.
+   * - Z2
+     - With a nMOS about seven times stronger the trip follows Vtn more than abs(Vtp), so sf and fs
+       move it the most; ff_hot already reads 2.58 ns against 3 ns.
+     - high
+     - rectify at 1.6, 2.0 and 2.6 V peak at sf and fs, 0 and 70 C, and ``make trip-corners``.
+   * - Z3
+     - The speed-up lead scales with rhigh sheet resistance times cmim capacitance, and only 0.42 to
+       0.56 ns is left under 3 ns, so passives at the opposite corner can break the window.
+     - high
+     - ``make crossings`` on rectify at 2.0 V peak.
+   * - Z4
+     - By the change's own trip figures the static release trip crosses VOUT near VDD 2.2 V, so at 2.6 V
+       peak the release may come several ns late, with more reverse charge.
+     - high
+     - rectify at 2.6 V peak at every corner; the trip sweep to VDD 2.4 V.
+   * - Z5
+     - At k = 0.38 a millivolt of trip error at the tap moves the release about 0.55 ns, not 0.4, and the
+       inverter was not sized from the mismatch allocation.
+     - high
+     - The 20 seeds at tt, and the same seeds at ss_cold and ff_hot outside CI.
+   * - Z6
+     - The drawn core's wiring made the release about 1 ns later before, and ss_cold keeps only 0.56 ns of
+       schematic margin; the 81.34 / 49.86 um legs do not split into the layout's equal segments.
+     - high
+     - Redraw, DRC and LVS, extracted rectify at every corner, and the extracted divider ratio.
+   * - Z7
+     - The turn-on now leads the input, so the switch conducts from VOUT into the edge capacitors before
+       the input reaches VOUT, and may overlap the nMOS pair's conduction.
+     - medium
+     - Reverse charge split into its turn-on and release parts, with the nMOS pair's current in the
+       overlap, and a measurement test with a known pulse.
+   * - Z8
+     - The supply-ready level is unchanged, so 1.6 V peak stays passive and the cold-start state row is
+       not moved; with READY forced high the release at 1.6 V peak spans -0.70 to 3.21 ns and ss_cold has
+       no active state there.
+     - medium
+     - A ready level placed for this comparator, then the start-up, EMF and rectify benches at 1.6 V peak.
+   * - Z9
+     - The driver (0.4 and 0.45 um) and the inverter nMOS (0.45 um) are shorter than the 0.5 and 0.6 um
+       of the other devices, and see about 2.4 V at 2.6 V peak.
+     - medium
+     - The kit's rating at the drawn length, the peak device voltages at 2.6 V peak, leakage at ff_hot.
+   * - Z10
+     - The bias falls to 61.2 uA at tt, but the plan's split of the bias is out of date, the footer's trip
+       shift was not recomputed, and the model needs the trip and delay against VDD.
+     - low
+     - bias_current, the footer's shift at ff_hot, and the model bench.

@@ -448,3 +448,12 @@ at tt) but draws 142.5 uA at tt, which the bias row catches.
 A first try at that second slip gave the comparator's hold pMOS its gate on VSSA, so that it fought the
 inverter in both modes. The rectifier then settled at no amplitude (the search's passes moved between
 1.61 and 2.32 V at tt), which is an error and not a catch, so it was not kept.
+
+Two drawings at once
+--------------------
+The first CI run at two runs a core failed in the faults stage: the divider slip's build stopped in
+``layout/kit_cells.py`` with ``FileNotFoundError: /tmp/rfnmos_code_pre.py``. The kit's PCell library
+preprocesses some of its modules into files of fixed names in the temporary folder and deletes them
+after the import, and the two slips that redraw the core (divider_wide and bodybias_self_gated) now
+build at the same moment, so one deleted the other's file. ``layout/kit_cells.py`` now gives the library
+a temporary folder of its own for the import. Two drawings started together then both finish.

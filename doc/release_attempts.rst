@@ -252,3 +252,66 @@ tap then sits near the inverter's trip, which costs bias that the budget does no
 release trip lies above the plateau at ff_hot. A cancel that is charged from the driver's supply
 instead of VDD to VSSA, together with a release trip that falls with temperature (a divider leg with
 part of the bottom in a poly resistor of opposite temperature coefficient), was not tried.
+
+Trip held near Vtn, driver at minimum length (leaf blocks, not in the core)
+--------------------------------------------------------------------------
+The inverter's nMOS was made stronger than its pMOS (6 um / 0.5 um pMOS, 11 um / 0.45 um nMOS), so that
+its threshold holds a fixed part near Vtn and the release trip at IN rises against VDD as VDD falls (81
+to 89 mV above VDD at 1.86 V and 72 to 217 mV at 1.4 V, slow ramp, tt, before and after). The main
+divider went to a ratio of 0.38 (81.34 um over 49.86 um of 4 um rhigh, about 46 kohm), the speed-up
+capacitor to 20 um, and every driver device to the kit's minimum length (0.4 um pMOS, 0.45 um nMOS),
+which took about 0.4 ns off the turn-on and 1.1 ns off the release at VOUT 1.46 V. These are the blocks
+``netlist/floe_comparator_vtn.sp`` and ``netlist/floe_driver_short.sp``. The figures are rectify runs
+of ``signoff sim --schematic`` with both blocks in place of ``floe_comparator`` and ``floe_driver``, one
+run each, 20 gate edges in every run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, 2.0 V peak
+     - PCE (%)
+     - VOUT/Vpeak
+     - release (ns)
+     - reverse charge (%)
+     - bias (uA)
+   * - tt
+     - 83.62 (83.02 before)
+     - 0.926
+     - 1.40 (1.95)
+     - 0.92 (1.82)
+     - 61.2 (76.4)
+   * - ss_cold
+     - 84.04 (81.87)
+     - 0.917
+     - 2.41 to 2.44 (4.82)
+     - 2.94 (11.3)
+     - 39.1 (48.3)
+   * - ss_hot
+     - 82.82 (81.67)
+     - 0.906
+     - 1.78 (3.01)
+     - 1.47 (4.38)
+     - 47.1 (59.2)
+   * - ff_hot
+     - 81.20 (80.47)
+     - 0.923
+     - 2.58 (-1.99)
+     - 3.45 (0)
+     - 102.0 (132.2)
+
+With READY forced high in a copy of the core (a probe, not the product), the active mode then holds
+1.6 V peak at tt, ss_hot and ff_hot, at 0.915, 0.879 and 0.913 of Vpeak, with releases of 0.59, 3.21 and
+-0.70 ns. At ss_cold it has no state at 1.6 V peak (the lowest amplitude is about 1.63 V). Before the
+change the same probe gave 0.792 at tt with a release 5.3 ns late, and no settled search.
+
+On ``benches/release_vtn.sp``, whose plateau sits 100 mV above VDD, the blocks release on the plateau
+wherever the trip lies higher than that, as at VDD 1.4 V (tt -5.40 ns, ff_hot -4.94 ns), so that bench
+reads their turn-on and residue, not their release in the circuit. At VDD 1.86 V it gives a turn-on of
+-2.41, -2.36, -2.23 and -2.13 ns and a release of -0.31, -0.04, -0.29 and 2.28 ns at tt, ss_cold, ss_hot
+and ff_hot (``python3 benches/run_corner.py benches/release_vtn.sp CORNER --param supply=1.86``).
+
+It is not in the core, because the design review of the change (findings Z1 to Z10 in
+``doc/design_review.rst``) asks for a plan of the trip against VDD and for runs not yet made: sf and fs,
+2.6 V peak, passives at the opposite corner, the mismatch run, and above all the redrawn, extracted
+core, whose wiring made the release about 1 ns later before and which leaves ss_cold 0.56 ns of margin.
+The ready level must also move before it can change the cold-start state at 1.6 V peak.

@@ -285,6 +285,7 @@ own ammeter, so every efficiency is taken from the load's own current.
 | `benches/passgate_leakage.sp` | the pass gate's leakage in the active mode |
 | `benches/driver_disable.sp` | the comparator's VDD current and the driver's output current with EN low |
 | `benches/release.sp` | the comparator's release after an input edge and a ramp, and the tap's residue of the edge |
+| `benches/release_vtn.sp` | the same for `netlist/floe_comparator_vtn.sp` and `netlist/floe_driver_short.sp`, a comparator with its trip held near Vtn and a driver at minimum length, which are not in the core yet (`make release-vtn`, `signoff/pending`) |
 | `model/model_bench.py` | a command bench: the block benches below on the corner's cells at VDD 1.8 to 2.6 V (0.93 of it held on VOUT, above the supply-ready level; each starts with both handover latches active by `.ic`), the model at the corner's amplitude, and one rectify run on the same cells: model_pce_pct, transistor_pce_pct, pce_error_pts, the model's losses and the block figures at the supply nearest VOUT (pair_ohm, switch_ohm, release_ns and more) |
 | `benches/model_switch.sp` | on-resistance of each switch (slope between two current plateaus, gate driven by its own driver) and of each pair device |
 | `benches/model_release.sp` | release after the switch current's zero and turn-on after the input crosses VOUT, with the pair and edge capacitors on the input |
