@@ -10,7 +10,10 @@ driver. The comparator releases its switch near the zero of the switch current, 
 conducts back far less than a diode-connected device would. Every device is sg13_hv, because the
 coil swing exceeds the rating of the thin-oxide devices. There is no trim. Below a supply-ready
 level the core hands each switch gate to the opposite input, so that it works as a passive
-cross-coupled pair there (``doc/low_supply_mode.rst``).
+cross-coupled pair there (``doc/low_supply_mode.rst``). The levels hold for a supply that moves
+slowly. READY does not fall while the output falls fast, as when the field is lost, so the core stays
+in the active mode as the output decays, and after a short loss of field it can restart in the active
+mode below the level for some microseconds before it hands over.
 
 The tables of this datasheet come from the present core, with the low-supply mode, extracted from its
 layout. The curves against amplitude, the switching waveform and the start-up plot were taken on the

@@ -3,11 +3,15 @@ Low-supply mode
 
 Below a supply-ready level each switch gate is handed to the opposite input, so that the rectifier
 works as the passive cross-coupled pMOS pair on the same devices. Above the level the comparator and
-driver take over. This page describes the mode as it is built and drawn. Its first form was reviewed as
-L1 to L6 and the page was then read against the first schematic figures (M6 to M9), both in
-``doc/design_review.rst``. The handover timing in each half was changed after that reading and was
-reviewed again before it was built (N1 to N5), and the auxiliary rail and the detector's levels were
-changed as that review asked.
+driver take over. The levels hold for a supply that moves slowly, as on the 1 ms ramp of
+``benches/ready.sp``. READY does not fall while the output falls fast, as when the field is lost, so the
+core stays in the active mode as the output decays, and after a short loss of field it can restart in
+the active mode below the level for some microseconds before it hands over (see Ready detector).
+
+This page describes the mode as it is built and drawn. Its first form was reviewed as L1 to L6 and the
+page was then read against the first schematic figures (M6 to M9), both in ``doc/design_review.rst``.
+The handover timing in each half was changed after that reading and was reviewed again before it was
+built (N1 to N5), and the auxiliary rail and the detector's levels were changed as that review asked.
 
 Why
 ---
@@ -79,6 +83,10 @@ A 0.86 pF cap_cmim on node A forms a low-pass of about 170 ns with P1, so the 24
 reaches node A at about a tenth. The hysteresis, 45 to 55 mV on a slow ramp with the weak N1 of the
 levels below, is wider than the ripple at the output and far wider than the ripple that the detector sees. A 4 um cap_cmim from
 NREADY back to N1's drain makes each edge regenerative.
+
+The same filter holds node A up when VDD falls fast. P1 then turns off, node A discharges only through
+the 2 Mohm leg, and N1 keeps READY high, so the falling level is met only on a supply that falls slowly.
+No requirement bounds the rectifier without a field, and the detector is left as it is.
 
 Where the levels sit
 ~~~~~~~~~~~~~~~~~~~~
@@ -242,7 +250,9 @@ the passive pair's output at ss_cold and tt, EMF 1.6 V (``benches/passive_mode.s
 
 Expected behaviour
 ------------------
-* Below the level the rectifier gives at least 0.99 of the passive pair's output at the same EMF.
+* Below the level, with the output moving slowly, the rectifier gives at least 0.99 of the passive
+  pair's output at the same EMF. While the output falls fast, as when the field is lost, the core
+  stays in the active mode below the level.
 * Above it the comparator is in control, and its output is higher than the passive pair's.
 * A cold start and a precharged run end in the same state at every EMF outside a band between Vf and
   Vr, and within it the two states differ by less than the gap between the curves.

@@ -42,7 +42,10 @@ work as a passive cross-coupled pair, and the comparator and stage 4 of the driv
 supply detector (floe_ready) sets the level near Vtn + abs(Vtp) of the same devices, each half changes
 mode only while its own input is low (floe_enable), and the pass gates' nMOS are driven from an
 auxiliary rail rectified from the inputs (floe_auxrail), so that the mode works from 0 V of output.
-The mode is described in `doc/low_supply_mode.rst`.
+The levels hold for a supply that moves slowly. READY does not fall while the output falls fast, as
+when the field is lost, so the core stays in the active mode as the output decays, and after a short
+loss of field it can restart in the active mode below the level for some microseconds before it hands
+over. The mode is described in `doc/low_supply_mode.rst`.
 
 ## Pins
 
@@ -179,9 +182,10 @@ The two halves are one cell, mirrored about the vertical centre line. From the b
 
 The whole-circuit benches simulate the netlist that `signoff extract` writes from the GDS, with the
 fingers of each transistor merged into one instance by `layout/merge_fingers.py` (`make extract`).
-Magic gives every finger its own instance, 214 transistors where the schematic has 26, and a rectify
-run then takes about five times as long. The merged netlist keeps every capacitor, and at tt, 2.0 V
-peak it gave the same figures within 0.01 points of PCE and 0.01 ns of release.
+Magic gives every finger its own instance. On the core before the low-supply mode that made 214
+transistors where the schematic had 26, and a rectify run then took about five times as long. The
+merged netlist keeps every capacitor, and on that core at tt, 2.0 V peak it gave the same figures
+within 0.01 points of PCE and 0.01 ns of release.
 
 `signoff run signoff/floe_core.toml` checks the drawn core on its own: DRC with the kit's KLayout
 deck, LVS with Magic and netgen, extraction of capacitance only, and its own row on the extracted
@@ -190,10 +194,13 @@ planted fault draws the speed-up capacitor 23 um square instead of 24 um, and LV
 
 | figure | value |
 |---|---|
-| size | 188.9 um x 102.0 um |
-| area | 19,266 um2 |
-| extracted wiring capacitance | 806 fF in all |
-| release after the current zero, ss_cold, extracted | 4.60 ns (limit 3 ns, missed) |
+| size | 161.2 um x 237.2 um |
+| area | 38,229 um2 |
+| release after the current zero, ss_cold, extracted | 5.66 ns (limit 3 ns, missed), against 5.44 ns for the whole circuit |
+
+The size and area are those that `make layout` prints on revision 6ec4aa5. The release is the core's
+row and the whole circuit's turn-off delay at ss_cold, as `signoff/pending` gives them from
+`make signoff` on revision 14cf60f.
 
 The row's bench, `benches/core_release.sp`, drives INP as the coil does in the rectify run at 2.0 V
 peak, through 300 ohm, and holds VOUT and VDD at the rectify run's settled output with the
@@ -202,8 +209,8 @@ current of the conduction, and then falls so that the switch current passes zero
 length after the crossing, at the current's slope at its zero. The speed-up capacitor then leaves the
 same residue of the input edge at the tap as in the whole circuit, which is what makes the release
 late at ss_cold. The bench prints the time from the switch current's zero to the switch gate at
-mid-rail. Its numbers are taken from the rectify runs on the extracted core, and each corner of
-`signoff/floe_core.toml` passes its own:
+mid-rail. Its numbers were taken from the rectify runs on the extracted core before the low-supply
+mode, and each corner of `signoff/floe_core.toml` passes its own:
 
 | corner | VOUT / Vpeak | input slope | conduction | current slope at the zero |
 |---|---|---|---|---|
@@ -212,8 +219,8 @@ mid-rail. Its numbers are taken from the rectify runs on the extracted core, and
 | ff_hot | 0.917 | 0.29 V/ns | 26.8 ns | 0.80 mA/ns (tt's) |
 
 At ff_hot the switch releases before the current zero, so the rectify run gives no slope at the zero
-there and the bench takes tt's. The bench against the whole circuit on the same extracted core, at
-2.0 V peak:
+there and the bench takes tt's. The bench against the whole circuit on that extracted core before the
+low-supply mode, at 2.0 V peak:
 
 | corner | core bench | whole circuit (rectify) |
 |---|---|---|
@@ -229,7 +236,7 @@ and had no edge within 40 ns of the release, and it read 0.11 ns at ss_cold.
 
 | block | where | area |
 |---|---|---|
-| floe_core (both comparators, drivers, body-bias pairs and switches) | drawn | 19,266 um2 |
+| floe_core (both comparators, drivers, body-bias pairs and switches, and the low-supply blocks) | drawn | 38,229 um2 |
 | floe_edgecap (four 71 um x 71 um cap_cmim) | schematic | about 20,200 um2 of MIM |
 | floe_npair (two 340 um x 0.6 um nMOS) | schematic | not drawn |
 
